@@ -1,5 +1,5 @@
 * duty: clock duty cycle into 50 fF over 20 cycles
-.param supply={vdd} ripple=0 vtune_v=0.7 code=1 en_init={vdd} en_at=1
+.param supply={vdd} ripple=0 vtune_v=0.7 code={band} en_init={vdd} en_at=1
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f

@@ -1,7 +1,7 @@
 * pushing: frequency at vdd 1.62 V, the corner's own supply and 1.98 V, vtune 0.7 V
 .param supply_low={1.62 + 0} supply_corner={vdd} supply_high={1.98 + 0} level=0
 .param supply={level == 0 ? supply_low : (level == 1 ? supply_corner : supply_high)}
-.param ripple=0 vtune_v=0.7 code=1 en_init={supply} en_at=1
+.param ripple=0 vtune_v=0.7 code={band} en_init={supply} en_at=1
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f

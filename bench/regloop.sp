@@ -1,7 +1,7 @@
 * regloop: regulator loop gain by Tian's two-injection method, core enabled and disabled
-.param supply={vdd} ripple=0 vtune_v=0.7 code=1 en_init={vdd} en_at=1
+.param supply={vdd} ripple=0 vtune_v=0.7 code={band} en_init={vdd} en_at=1
 .include $ROOT/bench/harness.spice
-Xdut vdd 0 vref vtune en band0 band1 clk vreg vsense dibcolpittsvco_open
+Xdut vdd 0 vref vtune en band0 band1 clk vreg vsense vdd dibcolpittsvco_open
 Cload clk 0 50f
 
 * LOOP PROBE

@@ -1,5 +1,5 @@
 * startup: enable rising to 90 % of the final tank amplitude
-.param supply={vdd} ripple=0 vtune_v=0.7 code=1 en_init=0 en_at=20n
+.param supply={vdd} ripple=0 vtune_v=0.7 code={band} en_init=0 en_at=20n
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f

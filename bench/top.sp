@@ -1,5 +1,5 @@
-* top: whole IP at vtune 0.7 V on the nominal band
-.param supply={vdd} ripple=0 vtune_v=0.7 code=1 en_init={vdd} en_at=1
+* top: whole IP at vtune 0.7 V on the corner's band
+.param supply={vdd} ripple=0 vtune_v=0.7 code={band} en_init={vdd} en_at=1
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f

@@ -1,5 +1,6 @@
-* tune: every band at vtune 0.2 and 1.2 V, then the band with the widest margin
+* tune: every band at vtune 0.2 and 1.2 V, judged on the corner's band
 .param supply={vdd} ripple=0 vtune_v=0.2 code=0 en_init={vdd} en_at=1
+.csparam corner_band={band}
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f
@@ -39,7 +40,7 @@ foreach code 0 1 2 3
   end
 end
 
-* BAND CHOICE
+* THE CORNER'S BAND, AND THE BAND WITH THE WIDEST MARGIN FOR REFERENCE
 if found = 8
   let margin = 2.30 - f_lo
   let upper = f_hi - 2.50
@@ -54,15 +55,18 @@ if found = 8
       let best = $code
     end
   end
-  let lo = f_lo[best]
-  let hi = f_hi[best]
-  echo "band = $&best"
-  echo "margin_ghz = $&best_margin"
+  let band = corner_band
+  let lo = f_lo[band]
+  let hi = f_hi[band]
+  let band_margin = margin[band]
+  echo "widest_band = $&best"
+  echo "band = $&band"
+  echo "margin_ghz = $&band_margin"
   echo "f_lo_ghz = $&lo"
   echo "f_hi_ghz = $&hi"
 
-* HALF-STEP RERUN OF THE CHOSEN BAND AT 1.2 V
-  alterparam code = $&best
+* HALF-STEP RERUN OF THE CORNER'S BAND AT 1.2 V
+  alterparam code = $&band
   alterparam vtune_v = 1.2
   reset
   tran 1p 36n 0 1p

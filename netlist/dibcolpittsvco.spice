@@ -1,16 +1,17 @@
 * dibcolpittsvco
 .subckt dibcolpittsvco vdd vss vref vtune en band0 band1 clk
 * regulator sense taken at the load
-Xopen vdd vss vref vtune en band0 band1 clk vreg vreg dibcolpittsvco_open
+Xopen vdd vss vref vtune en band0 band1 clk vreg vreg vdd dibcolpittsvco_open
 .ends dibcolpittsvco
 
-* regulator loop brought out between vreg and vsense, for the loop-gain bench
-.subckt dibcolpittsvco_open vdd vss vref vtune en band0 band1 clk vreg vsense
+* regulator loop brought out between vreg and vsense for the loop-gain bench, and the output
+* block's supply on vddout, so that the phase-noise bench can take the core's power apart
+.subckt dibcolpittsvco_open vdd vss vref vtune en band0 band1 clk vreg vsense vddout
 Xreg vdd vss vref vreg vsense vco_reg
 Xtail vdd vss vref vreg en sp sn vco_tail
 Xcore tp tn sp sn vbpa vbna vbpb vbnb vtune vss vco_core
 Xtank tp tn vbpa vbna vbpb vbnb vref vreg band0 band1 vdd vss vco_tank
-Xout vdd vss tp tn en clk vco_out
+Xout vddout vss tp tn en clk vco_out
 Xindp tp vss vco_ind
 Xindn tn vss vco_ind
 
