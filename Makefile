@@ -1,4 +1,5 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/dibcolpittsvco.toml
 CORNER ?= tt
 L ?= 1.6n
@@ -7,7 +8,7 @@ C1 ?= 1p
 C2 ?= 1p
 TANK_OPTIONS := $(if $(GM),--gm $(GM)) $(if $(CV),--cv $(CV)) $(if $(F),--f $(F))
 
-.PHONY: main setup tank leeson leeson-check gmid corners test pytest signoff limits layout extract model
+.PHONY: main setup tank leeson leeson-check gmid corners test pytest signoff limits layout extract layout-plot model
 
 # DAILY USE
 main: setup tank leeson
@@ -30,14 +31,28 @@ gmid:
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# LAYOUT
+layout: setup
+	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
+
+extract: layout
+	signoff extract signoff/vco_core.toml vco_core
+
+# committed picture, remade by hand after a layout change
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
+
 # SIGN-OFF
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole; the limits files are included, not run
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 corners: signoff
 
@@ -45,6 +60,6 @@ limits:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # NOT BUILT YET
-layout extract model:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2
 	@exit 1
