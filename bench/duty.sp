@@ -8,36 +8,59 @@ Ikick xdut.xopen.tn xdut.xopen.tp pulse(0 1m 10p 10p 10p 100p 1)
 
 .control
 set num_threads=1
-save v(clk)
+save v(clk) v(vdd)
 * The output rails settle with a 50 ns time constant once the tank runs, so the window starts at 150 ns.
 tran 2p 162n 0 2p
-* the driver runs from a filtered rail below vdd, so the threshold is half the clock's own swing
+
+* THRESHOLDS
+* The driver runs from a filtered rail below vdd, so its own mid-swing sits below vdd/2, while the
+* clock tree's receivers switch against vdd. Both are read and the worse one is judged.
 meas tran clk_max max v(clk) from=150n to=160n
 meas tran clk_min min v(clk) from=150n to=160n
-let half = (clk_max + clk_min) / 2
+meas tran vdd_mean avg v(vdd) from=150n to=160n
+let thresholds = vector(2)
+let thresholds[0] = (clk_max + clk_min) / 2
+let thresholds[1] = vdd_mean / 2
+let duties = vector(2)
+let measured = 0
 
 * HIGH TIME OVER PERIOD, CYCLE BY CYCLE
-let high = 0
-let total = 0
-let cycles = 0
-let k = 1
-while k <= 20
-  let next = k + 1
-  let rise_a = -1
-  let rise_b = -2
-  let fall_a = -3
-  meas tran rise_a when v(clk)=$&half rise=$&k td=150n
-  meas tran rise_b when v(clk)=$&half rise=$&next td=150n
-  meas tran fall_a when v(clk)=$&half fall=1 td=$&rise_a
-  if rise_b > fall_a and fall_a > rise_a
-    let high = high + fall_a - rise_a
-    let total = total + rise_b - rise_a
-    let cycles = cycles + 1
+foreach which 0 1
+  let half = thresholds[$which]
+  let high = 0
+  let total = 0
+  let cycles = 0
+  let k = 1
+  while k <= 20
+    let next = k + 1
+    let rise_a = -1
+    let rise_b = -2
+    let fall_a = -3
+    meas tran rise_a when v(clk)=$&half rise=$&k td=150n
+    meas tran rise_b when v(clk)=$&half rise=$&next td=150n
+    meas tran fall_a when v(clk)=$&half fall=1 td=$&rise_a
+    if rise_b > fall_a and fall_a > rise_a
+      let high = high + fall_a - rise_a
+      let total = total + rise_b - rise_a
+      let cycles = cycles + 1
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  if cycles = 20
+    let duties[$which] = 100 * high / total
+    let measured = measured + 1
+  end
 end
-if cycles = 20
-  let duty_pct = 100 * high / total
+
+if measured = 2
+  let duty_mid_pct = duties[0]
+  let duty_vdd_pct = duties[1]
+  let duty_pct = duty_mid_pct
+  if abs(duty_vdd_pct - 50) > abs(duty_mid_pct - 50)
+    let duty_pct = duty_vdd_pct
+  end
+  echo "duty_mid_pct = $&duty_mid_pct"
+  echo "duty_vdd_pct = $&duty_vdd_pct"
   echo "duty_pct = $&duty_pct"
 end
 .endc

@@ -9,7 +9,9 @@ Ikick xdut.xopen.tn xdut.xopen.tp pulse(0 1m 10p 10p 10p 100p 1)
 .control
 set num_threads=1
 save v(xdut.xopen.tp) v(xdut.xopen.tn) v(clk)
-tran 2p 262n 0 2p
+* The output rails settle with a 50 ns time constant once the tank runs, so the post's eight ripple
+* periods start at 150 ns.
+tran 2p 312n 0 2p
 let tank = v(xdut.xopen.tp) - v(xdut.xopen.tn)
 wrdata clk.txt v(clk)
 wrdata tank.txt tank

@@ -7,7 +7,7 @@ from vco.measure import MeasureError, am_sideband_dbc, pm_sideband_dbc, read_wav
 from vco.wrdata import DataError
 
 RIPPLE_HZ = 50e6
-START = 100e-9
+START = 150e-9
 PERIODS = 8
 
 
