@@ -8,7 +8,7 @@ C1 ?= 1p
 C2 ?= 1p
 TANK_OPTIONS := $(if $(GM),--gm $(GM)) $(if $(CV),--cv $(CV)) $(if $(F),--f $(F))
 
-.PHONY: main setup tank leeson leeson-check gmid corners test pytest signoff limits layout extract layout-plot model
+.PHONY: main setup tank leeson leeson-check gmid corners test pytest signoff limits layout extract layout-plot settle crossings model
 
 # DAILY USE
 main: setup tank leeson
@@ -58,6 +58,23 @@ corners: signoff
 
 limits:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# OUTSIDE CI
+SWEEPS := sweeps/sweeps.toml
+JOBS ?= 4
+CROSSING_BENCHES := regloop selfbias top startup tune stress
+
+# varactor gates started from the operating point against their settled charge
+settle:
+	signoff sim $(SWEEPS) settle --corner tt,ff_hot -j $(JOBS) --out build/settle
+
+# slow and hot, fast and cold, fast and hot at low supply, and passives against transistors
+crossings:
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=100 -j $(JOBS) --out build/crossings/ss_hot
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 -j $(JOBS) --out build/crossings/ff_cold
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 -j $(JOBS) --out build/crossings/ff_hot_low
+	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_low_rc -j $(JOBS) --out build/crossings/ss_low_rc
+	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_high_rc -j $(JOBS) --out build/crossings/ff_high_rc
 
 # NOT BUILT YET
 model:

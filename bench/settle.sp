@@ -26,13 +26,13 @@ foreach vtune 0.2 0.7 1.2
   alterparam vtune_v = $vtune
   reset
   if $vtune = 0.2
-    set vt = 02
+    set vt = vt02
   end
   if $vtune = 0.7
-    set vt = 07
+    set vt = vt07
   end
   if $vtune = 1.2
-    set vt = 12
+    set vt = vt12
   end
 
 * OPERATING POINT, THE SETTLED MEAN OF EACH GATE
@@ -88,11 +88,11 @@ foreach vtune 0.2 0.7 1.2
   let df_mhz = 1000 * (f - const.f_start)
   let start = const.f_start
   let offset = const.offset_mv
-  echo "f_start_ghz_vt$vt = $&start"
-  echo "f_settled_ghz_vt$vt = $&f"
-  echo "df_mhz_vt$vt = $&df_mhz"
-  echo "gate_offset_mv_vt$vt = $&offset"
-  echo "gate_error_mv_vt$vt = $&worst_mv"
+  echo "f_start_ghz_$vt = $&start"
+  echo "f_settled_ghz_$vt = $&f"
+  echo "df_mhz_$vt = $&df_mhz"
+  echo "gate_offset_mv_$vt = $&offset"
+  echo "gate_error_mv_$vt = $&worst_mv"
   setplot const
 end
 .endc

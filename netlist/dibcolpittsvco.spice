@@ -18,7 +18,6 @@ Xindn tn vss vco_ind
 * ESTIMATED WIRE LOADS
 Xwreg vreg vss vco_reg_wires
 Xwtail sp sn vss vco_tail_wires
-Xwcore tp tn sp sn vtune vss vco_core_wires
 Xwtank tp tn vss vco_tank_wires
 Xwout tp tn clk vss vco_out_wires
 .ends dibcolpittsvco_open

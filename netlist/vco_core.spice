@@ -7,10 +7,10 @@ XMp tp tn sp sp sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=63
 XMn tn tp sn sn sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=87 as=87 pd=632 ps=632
 
 * FEEDBACK DIVIDERS, n = C1/(C1+C2) = 0.25
-XC1p tp sp sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.72 pF
-XC1n tn sn sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XC2p sp vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33 $ 2.18 pF, three times C1
-XC2n sn vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+XC1p tp sp sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF, with about 0.1 pF of the pair's and the plates' own wiring beside it
+XC1n tn sn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XC2p sp vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5 $ 1.74 pF, three times C1
+XC2n sn vss sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * VARACTORS
 * two sections per side on gate biases 0.2 V apart, which centres the tuning curve near 0.7 V and flattens Kvco

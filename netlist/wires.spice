@@ -13,15 +13,6 @@ Csp sp vss 10f
 Csn sn vss 10f
 .ends vco_tail_wires
 
-.subckt vco_core_wires tp tn sp sn vtune vss
-* tank nodes across the core and to the inductors, 200 um each
-Ctp tp vss 20f
-Ctn tn vss 20f
-Csp sp vss 5f
-Csn sn vss 5f
-Cvtune vtune vss 20f
-.ends vco_core_wires
-
 .subckt vco_tank_wires tp tn vss
 * band bank beside the core, 100 um
 Ctp tp vss 10f
