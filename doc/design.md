@@ -12,7 +12,7 @@ two-bit band bank.
 
 | Block | Contents | Main sizes |
 |---|---|---|
-| vco_core | pair, dividers, coupling caps, varactors | pfet_01v8_lvt 300/0.35 um a side, C1 0.72 pF, C2 2.18 pF, 2 x 3.2 pF coupling and 2 x 250/0.5 um varactor a side |
+| vco_core | pair, dividers, coupling caps, varactors | pfet_01v8_lvt 300/0.35 um a side, C1 0.58 pF, C2 1.74 pF, 2 x 3.2 pF coupling and 2 x 250/0.5 um varactor a side |
 | vco_tank | band bank, varactor bias filters, R_b | band caps 0.27 and 0.54 pF with NMOS switches, 2 Mohm and 10 pF (8 kHz) filters, 2 Mohm R_b per gate |
 | vco_tail | reference, filtered mirror, cascodes, steering, dummy | 100 uA reference from vref, 1:12 mirror, 32 kohm and 92 pF gate filter (54 kHz), NMOS steering switches |
 | vco_reg | 5T OTA, PMOS pass, 7:6 divider, Miller compensation | pass pfet_01v8_lvt 480/0.35 um, 2 pF with 2 kohm, 0.2 mA minimum load, 124 pF of MOS decoupling |
@@ -28,24 +28,46 @@ from vref (1.20 V) and section b from vreg (1.40 V), so the two C-V curves are 0
 sum is centred near vtune 0.72 V at tt (a sweep of code 1 in 0.1 V steps, schematic, with an ideal
 1.2 mA tail and vreg) and its peak slope is lower than either section's.
 
-## Departures from the architecture
-- The pair is PMOS and the inductors return to vss. With NMOS devices and the inductors on vreg,
-  the tank common mode followed vreg above the R_b corner and the gates followed it through the
-  coupling capacitors, about 500 MHz/V. The tail is therefore a cascoded PMOS mirror from vreg,
-  the source followers in vco_out are PMOS, and the tanks sit at 0 V DC.
+## Core layout
+The core is drawn by layout/vco_core.py (gdstk) in 268 x 73 um. The p side is drawn and mirrored
+about the core's vertical axis into the n side, so that the two tanks see the same wiring.
+
+- The pair sits in the middle. Each device is split into two halves of 15 fingers, and the four
+  halves sit in their own n-wells in the order A B B A (A is XMp), so the two devices share a
+  centroid. Each well is tied to its own source, as the schematic's body connection needs, and a
+  shorted dummy finger closes each end of the array.
+- C1 sits beside the pair with C2 below it. The coupling capacitors sit outboard with their
+  varactors below them, and vss (metal 3) and vtune (metal 2) run along the bottom.
+- tp and tn run on metal 5 over the coupling capacitors and C1, where the inductors land.
+- Via4 rows on a MIM's top plate keep clear of its via3 rows, because with via4 stacked on the
+  via3 array Magic's extraction lost the top plate.
+
+doc/vco_core_layout.png is drawn from the GDS by layout/plot.py (`make layout-plot`). Magic's
+extraction (`make extract`) adds a metal 4 to metal 3 overlap capacitance across every MIM plate on
+top of the MIM device itself, about 4 percent of each capacitor. We keep it, so the extracted core
+may read slightly low in frequency.
+
+## Departures from the specification's circuit text
+Two departures from the specification's description of the blocks are accepted. Neither changes a
+limit.
+
+| The specification says | Built | Reason | Cost |
+|---|---|---|---|
+| a cascoded NMOS tail mirror | a cascoded PMOS mirror from vreg, feeding a PMOS pair whose inductors return to vss | with NMOS devices and the inductors on vreg, the tank common mode followed vreg and the varactor gates followed it through the coupling capacitors, about 500 MHz/V. With the tanks at 0 V DC, vreg reaches the frequency only through the tail and the 8 kHz bias filters | the pair's sources sit near 0.5 V, so the steering switches are NMOS and the output followers are PMOS |
+| a tail gate filter with a corner near 5 MHz | 32 kohm and 92 pF (eight 100/20 um lvt MOS capacitors to vreg), a corner near 54 kHz | at 5 MHz the filter passed the reference diode's and the resistor's noise at 1 MHz offset, times the 1:12 mirror ratio, and the tail term alone gave -99 dBc/Hz | about 16,000 um2 of gate area, and a time constant of 2.9 us, so the tail current settles about 15 us after power-up. Start-up from en does not wait on it, because the tail runs whatever en is |
+
+Other changes from the architecture note:
 - The varactor is split into two sections per side on the vref and vreg biases, so vco_core has
   four gate ports (vbpa, vbna, vbpb, vbnb) and vco_tank takes vreg.
 - vco_reg has a sense pin (vsense), tied to vreg at the load by the top level, so that the
   loop-gain bench can break the loop between force and sense. The top subcircuit is a thin wrapper
-  of dibcolpittsvco_open, which brings both pins out.
-- The tail's steering switches are NMOS, because the pair's sources sit near 0.55 V where a PMOS
-  switch has no drive.
-- The tail mirror's gate filter has its corner near 54 kHz, not 5 MHz. At 5 MHz the filter passed
-  the resistor's and the reference diode's noise at 1 MHz offset, times the mirror ratio, and the
-  tail term led the phase noise at -99 dBc/Hz. The 5 MHz corner served a tail switched by en,
-  and this tail runs whatever en is.
+  of dibcolpittsvco_open, which brings both pins out, and also the output block's supply (vddout),
+  so that the phase-noise bench can read the power of the regulator and core alone.
 - The output amplifier's inputs are AC-coupled and biased from its own bias node, because the
   followers' level does not track the amplifier's trip point over corners.
+- C1 and C2 are 0.58 and 1.74 pF rather than the first cut's 0.72 and 2.18 pF, because the drawn
+  core adds about 0.1 pF of wiring beside C1 and the layout's other parasitics lowered the band's
+  top by about 5 percent.
 
 ## Budgets against the first cut
 The architecture's budgets are design targets, not rows. These are where the first cut stands at
