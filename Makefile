@@ -8,7 +8,7 @@ C1 ?= 1p
 C2 ?= 1p
 TANK_OPTIONS := $(if $(GM),--gm $(GM)) $(if $(CV),--cv $(CV)) $(if $(F),--f $(F))
 
-.PHONY: main setup tank leeson leeson-check gmid corners test pytest signoff limits layout extract layout-plot settle crossings model
+.PHONY: main setup tank leeson leeson-check gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model
 
 # DAILY USE
 main: setup tank leeson
@@ -75,6 +75,10 @@ crossings:
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 -j $(JOBS) --out build/crossings/ff_hot_low
 	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_low_rc -j $(JOBS) --out build/crossings/ss_low_rc
 	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_high_rc -j $(JOBS) --out build/crossings/ff_high_rc
+
+# 20 fixed-seed samples of the whole IP's frequency and swing at tt
+mismatch:
+	signoff sim $(SWEEPS) top --corner tt --samples 20 -j $(JOBS) --out build/mismatch
 
 # NOT BUILT YET
 model:
