@@ -8,7 +8,7 @@ C1 ?= 1p
 C2 ?= 1p
 TANK_OPTIONS := $(if $(GM),--gm $(GM)) $(if $(CV),--cv $(CV)) $(if $(F),--f $(F))
 
-.PHONY: main setup tank leeson leeson-check gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model
+.PHONY: main setup tank leeson leeson-check leeson-tone gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model
 
 # DAILY USE
 main: setup tank leeson
@@ -23,6 +23,9 @@ leeson:
 
 leeson-check:
 	signoff sim $(CONFIG) leeson_rb --corner $(CORNER)
+
+leeson-tone:
+	signoff sim $(CONFIG) leeson_tone --corner $(CORNER)
 
 gmid:
 	$(PYTHON) gmid/gmid.py build/gmid

@@ -1,8 +1,11 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy import special
 
 from vco import leeson
 from vco.wrdata import DataError, read_table
@@ -117,3 +120,65 @@ def test_offset_tag():
     assert leeson.offset_tag(1e6) == "1m"
     assert leeson.offset_tag(100e3) == "100k"
     assert leeson.offset_tag(2.5e6) == "2p5m"
+
+
+# FM SIDEBANDS
+def fm_wave(beta, am_index=0.0, carrier=2.4137e9, modulation=20e6, stop=300e-9, step=2e-12, phase=0.7):
+    time = np.arange(0, stop, step)
+    tone = 2 * math.pi * modulation * time + phase
+    envelope = 0.6 * (1 + am_index * np.cos(tone + 0.4))
+    return time, envelope * np.sin(2 * math.pi * carrier * time + beta * np.sin(tone))
+
+
+def bessel_sideband_dbc(beta):
+    return 20 * math.log10(special.jv(1, beta) / special.jv(0, beta))
+
+
+def test_fm_sideband_of_a_known_index():
+    time, value = fm_wave(0.1)
+    lines = leeson.fm_lines(time, value, 20e6, 40e-9)
+    # J1/J0 at 0.1 is 20 log10(0.05019), within 0.03 dB of beta/2
+    assert lines.fm_dbc == pytest.approx(bessel_sideband_dbc(0.1), abs=0.2)
+    assert lines.fm_dbc == pytest.approx(-26.02, abs=0.2)
+    assert lines.carrier_hz == pytest.approx(2.4137e9, abs=4e6)
+    assert lines.am_index < 1e-3
+
+
+def test_twice_the_index_is_6_db_up():
+    small = leeson.fm_lines(*fm_wave(0.05), 20e6, 40e-9).fm_dbc
+    large = leeson.fm_lines(*fm_wave(0.1), 20e6, 40e-9).fm_dbc
+    assert large - small == pytest.approx(6.02, abs=0.1)
+
+
+def test_am_is_left_out_of_the_fm_sideband():
+    lines = leeson.fm_lines(*fm_wave(0.05, am_index=0.05), 20e6, 40e-9)
+    assert lines.fm_dbc == pytest.approx(bessel_sideband_dbc(0.05), abs=0.2)
+    assert lines.am_index == pytest.approx(0.05, rel=0.05)
+
+
+def test_tone_amplitude_beside_a_carrier():
+    time = np.arange(0, 300e-9, 2e-12)
+    value = 1.2 + 0.015 * np.sin(2 * math.pi * 20e6 * time + 0.3) + 0.2 * np.sin(2 * math.pi * 2.41e9 * time)
+    assert leeson.tone_amplitude(time, value, 20e6, 40e-9) == pytest.approx(0.015, rel=1e-3)
+    assert leeson.tone_amplitude(time, 2 * value, 20e6, 40e-9) == pytest.approx(0.03, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, periods, message", [
+    (100e-9, 5, "not within"),
+    (40e-9, 4, "5 needed"),
+])
+def test_short_window_fails(start, periods, message):
+    time, value = fm_wave(0.1)
+    with pytest.raises(ValueError, match=message):
+        leeson.fm_lines(time, value, 20e6, start, periods)
+
+
+def test_garbled_waveform_fails():
+    time, value = fm_wave(0.1)
+    with pytest.raises(ValueError, match="increase"):
+        leeson.tone_amplitude(time[::-1], value, 20e6, 40e-9)
+    value[5000] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        leeson.fm_lines(time, value, 20e6, 40e-9)
+    with pytest.raises(ValueError, match="no carrier"):
+        leeson.fm_lines(time, np.zeros_like(time), 20e6, 40e-9)

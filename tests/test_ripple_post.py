@@ -20,7 +20,7 @@ def write_wrdata(path, time, value, name):
     np.savetxt(path, np.column_stack([time, value]), fmt=" %.8e ", header=f" time            {name}", comments="")
 
 
-def make_runs(folder, beta, depth, stop=260e-9):
+def make_runs(folder, beta, depth, stop=312e-9):
     steps = 2e-12 * np.random.default_rng(7).uniform(0.5, 1.5, int(stop / 2e-12 * 1.05))
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = np.append(time[time < stop - 0.5e-12], stop)
@@ -88,7 +88,7 @@ def test_garbled_clock_file_fails(good_runs, tmp_path, monkeypatch, capsys):
 
 
 def test_short_run_fails(tmp_path, monkeypatch, capsys):
-    make_runs(tmp_path, beta=0.02, depth=0.01, stop=200e-9)
+    make_runs(tmp_path, beta=0.02, depth=0.01, stop=300e-9)
     done = run_here(tmp_path, monkeypatch, capsys)
     assert done.returncode != 0 and "not within" in done.stderr
 

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.signal.windows import blackmanharris
 
 from vco import design
 from vco.units import attach_values, parse_value, positive
@@ -12,6 +13,11 @@ from vco.wrdata import DataError, read_table
 
 BOLTZMANN = 1.380649e-23
 LABEL = "(estimate from .noise)"
+
+# Blackman-Harris sidelobes stay below -92 dB from 4.5 bins out, so a window of five
+# modulation periods keeps the carrier's leakage at its sidebands far below any FM sideband
+# that a test tone makes.
+MIN_PERIODS = 5
 
 
 def leeson_dbc(noise_factor, signal_power, loaded_q, carrier, offset, temperature=design.TEMPERATURE):
@@ -50,6 +56,81 @@ def noise_factor(total, tank):
     if factor < 1 - 1e-9:
         raise ValueError(f"total noise {total:.4g} is below the tank's own {tank:.4g}, so the two runs disagree")
     return factor
+
+
+# SPECTRA
+
+def _resampled(time, value, start, span):
+    """value on a uniform grid over [start, start + span), as many points as the waveform has there."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
+        raise ValueError("time and value must be equal 1-D arrays of at least 3 points")
+    if not (np.isfinite(time).all() and np.isfinite(value).all()):
+        raise ValueError("the waveform holds NaN or infinite values")
+    if (np.diff(time) <= 0).any():
+        raise ValueError("time must increase")
+    stop = start + span
+    if start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s is not within the waveform's "
+                         f"{time[0]:.6g} to {time[-1]:.6g} s")
+    count = max(int(np.count_nonzero((time >= start) & (time < stop))), 4096)
+    grid = start + np.arange(count) * (span / count)
+    return np.interp(grid, time, value)
+
+
+def _windowed(samples):
+    return (samples - samples.mean()) * blackmanharris(len(samples), sym=False)
+
+
+@dataclass(frozen=True)
+class FmLines:
+    carrier_hz: float
+    beta: float          # FM index from the sidebands' odd part
+    am_index: float      # AM index from their even part
+
+    @property
+    def fm_dbc(self):
+        """Either FM sideband, 20 log10(beta/2)."""
+        return 20 * math.log10(self.beta / 2) if self.beta > 0 else -math.inf
+
+
+def fm_lines(time, value, modulation, start, periods=MIN_PERIODS):
+    """FM and AM indices of a carrier from its line and the lines one modulation frequency either side.
+
+    The window holds a whole number of modulation periods, so each sideband sits exactly that
+    number of bins from the carrier and shares its scalloping and window phase. With u and l the
+    upper and lower lines over the carrier's, FM gives u = -conj(l) and AM gives u = conj(l), so
+    |u - conj(l)| is the FM index whatever AM comes with it.
+    """
+    if periods < MIN_PERIODS:
+        raise ValueError(f"the window holds {periods} modulation periods, {MIN_PERIODS} needed")
+    span = periods / modulation
+    samples = _resampled(time, value, start, span)
+    spectrum = np.fft.rfft(_windowed(samples))
+
+    low, high = 2 * periods, len(spectrum) - periods
+    if high <= low:
+        raise ValueError("no room for the carrier and its sidebands below half the sampling rate")
+    peak = low + int(np.argmax(np.abs(spectrum[low:high])))
+    if 8 * peak > len(samples):
+        raise ValueError("fewer than 8 samples a carrier period, so the carrier found may be an alias")
+    carrier = spectrum[peak]
+    if not abs(carrier) > 0:
+        raise ValueError("the waveform has no carrier")
+    upper = spectrum[peak + periods] / carrier
+    lower = np.conj(spectrum[peak - periods] / carrier)
+    return FmLines(peak / span, float(abs(upper - lower)), float(abs(upper + lower)))
+
+
+def tone_amplitude(time, value, frequency, start, periods=MIN_PERIODS):
+    """Peak amplitude of the component at frequency, over a window of whole periods of it."""
+    if periods < MIN_PERIODS:
+        raise ValueError(f"the window holds {periods} periods, {MIN_PERIODS} needed")
+    samples = _resampled(time, value, start, periods / frequency)
+    weights = blackmanharris(len(samples), sym=False)
+    line = np.fft.rfft(_windowed(samples))[periods]
+    return float(2 * abs(line) / weights.sum())
 
 
 @dataclass(frozen=True)

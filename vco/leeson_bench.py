@@ -15,9 +15,7 @@ from vco import leeson, measure
 from vco.units import attach_values, parse_value
 from vco.wrdata import DataError, read_table
 
-# Band code at each corner, as the tune bench chose it on the schematic. The other benches stay
-# on code 1, which also covers 2.30 to 2.50 GHz at ff_hot.
-BAND_CODE = {"tt": 1, "ss_cold": 1, "ff_hot": 0}
+BANDS = range(4)
 VTUNES = {"vt02": 0.2, "vt07": 0.7, "vt12": 1.2}
 GATES = ("vbpa", "vbna", "vbpb", "vbnb")
 OFFSET = 1e6
@@ -35,16 +33,33 @@ TAIL_STEP = (0.05e-3, 0.6e-3)
 VREG_STEP = (0.1, 0.3)
 
 # SMALL SIGNAL
+GM_FREQUENCY = 100e3    # the pair's transconductance, read at the core's boundary
 AC_SPAN = (1.6e9, 3.4e9)
 AC_POINTS = 361
 OPENED_SPAN = 0.15      # opened tank swept this fraction either side of f0
 OPENED_POINTS = 301
 
-# Elements counted as the resonator's own loss: the inductors' series resistors, the varactors,
-# and the band bank's switches and off-state resistors.
-TANK_LOSS = ("xindp.*", "xindn.*", "xcore.xmv*", "xtank.xms*", "xtank.xro*")
-BIAS_RESISTOR = {gate: f"xtank.xrb{gate[2:]}.*" for gate in GATES}
-VB_FILTER = ("xtank.xrva.*", "xtank.xrvb.*", "rref")
+# TONE CHECK
+TONE_HZ = 20e6
+TONE_AMPLITUDE = 0.02
+TONE_SOURCE = 1e3       # ohm, into vbpa
+TONE_SETTLE = 40e-9
+TONE_PERIODS = leeson.MIN_PERIODS
+TUNE_HOLD = 1e-9        # F on vtune in the tone runs
+
+# NOISE SOURCES
+# The tank's own loss is the inductors' series resistors, the varactors and the band bank's
+# switches and off-state resistors. The drawn core is renumbered by extraction, so its sources
+# are told apart by device kind alone: nfet_01v8 is a varactor, pfet_01v8_lvt a pair device, and
+# anything else there stops the bench. The inductors are named by their instance in the top,
+# and the band bank inside vco_tank, which stays schematic.
+DUT = "xdut"
+CORE = f"{DUT}.xcore.*"
+VARACTOR = f"{DUT}.xcore.*.msky130_fd_pr__nfet_01v8"
+PAIR = f"{DUT}.xcore.*.msky130_fd_pr__pfet_01v8_lvt"
+TANK_LOSS = (f"{DUT}.xindp.*", f"{DUT}.xindn.*", VARACTOR, f"{DUT}.xtank.xms*", f"{DUT}.xtank.xro*")
+BIAS_RESISTOR = {gate: f"{DUT}.xtank.xrb{gate[2:]}.*" for gate in GATES}
+VB_FILTER = (f"{DUT}.xtank.xrva.*", f"{DUT}.xtank.xrvb.*", "rref")
 EXTRA = "rextra"
 
 BOLTZMANN = 1.380649e-23
@@ -83,8 +98,11 @@ def setting_from(environment, extra_rb=0.0):
         if not Path(environment[name]).is_file():
             raise BenchError(f"{name} names {environment[name]}, which is not a file")
     corner = environment["SIGNOFF_CORNER"]
-    if corner not in BAND_CODE:
-        raise BenchError(f"no band code for corner {corner!r}; known: {', '.join(BAND_CODE)}")
+    band = environment.get("SIGNOFF_BAND")
+    if band is None:
+        raise BenchError(f"SIGNOFF_BAND not set; corner {corner!r} must carry the band code as params.band")
+    if not re.fullmatch(r"\s*\d+\s*", band) or int(band) not in BANDS:
+        raise BenchError(f"SIGNOFF_BAND is {band!r}, not a band code 0 to {BANDS[-1]}")
     try:
         temperature = float(environment["SIGNOFF_TEMP"])
     except ValueError:
@@ -92,7 +110,7 @@ def setting_from(environment, extra_rb=0.0):
     folder = Path(environment["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     return Setting(Path.cwd(), folder, Path(environment["SIGNOFF_HEADER"]).resolve(),
-                   Path(environment["SIGNOFF_NETLIST"]).resolve(), corner, temperature, BAND_CODE[corner], extra_rb)
+                   Path(environment["SIGNOFF_NETLIST"]).resolve(), corner, temperature, int(band), extra_rb)
 
 
 # DECKS
@@ -110,12 +128,12 @@ def fill(template, values):
 def deck(setting, template, name, vtune, values, gate_bias=None):
     extra = ""
     if setting.extra_rb and gate_bias is not None:
-        extra = (f"* EXTRA BIAS RESISTOR\nRextra vbpa extra_src {setting.extra_rb:.6g}\n"
+        extra = (f"* EXTRA BIAS RESISTOR\nRextra {DUT}.vbpa extra_src {setting.extra_rb:.6g}\n"
                  f"Vextra extra_src 0 {gate_bias:.9g}\n")
     text = (setting.root / "bench" / "leeson" / template).read_text()
     return fill(text, {"HEADER": setting.header, "NETLIST": setting.netlist, "ROOT": setting.root,
                        "DIR": setting.folder, "NAME": name, "VTUNE": vtune, "CODE": setting.code,
-                       "EXTRA": extra, **values})
+                       "EXTRA": extra, "TONE": "", **values})
 
 
 def simulate(setting, name, text):
@@ -183,6 +201,16 @@ class Noise:
             raise BenchError(f"no noise source matches {', '.join(patterns)}")
         return math.sqrt(sum(value**2 for value in matched))
 
+    def check_core(self):
+        """Stop on a core whose sources are not all varactors and pair devices, or lack either."""
+        inside = [device for device in self.devices if fnmatch(device, CORE)]
+        strange = [device for device in inside if not (fnmatch(device, VARACTOR) or fnmatch(device, PAIR))]
+        if strange:
+            raise BenchError(f"noise sources in the core that are neither varactor nor pair: {', '.join(strange)}")
+        for pattern, role in ((VARACTOR, "varactor"), (PAIR, "pair device")):
+            if not any(fnmatch(device, pattern) for device in inside):
+                raise BenchError(f"no {role} among the core's noise sources")
+
 
 def contributions(values, name="noise"):
     """Split a .noise printout into the total and each device's contribution.
@@ -235,9 +263,9 @@ def mean_over(time, value, start, stop):
 
 
 def window(table, start, stop, averaged=()):
-    """Frequency, amplitude and means over the first 20 cycles of v(tp, tn) after start."""
+    """Frequency, amplitude and means over the first 20 cycles of tp - tn after start."""
     time = table.scale
-    tp, tn = table.column("v(tp)"), table.column("v(tn)")
+    tp, tn = table.column("tp"), table.column("tn")
     differential = tp - tn
     try:
         rising = measure.crossings(time, differential, 0.0, "rising", start, stop)
@@ -331,22 +359,26 @@ def rb_thermal_density(resistance, impedance, temperature):
 def op_stage(setting, vtunes):
     jobs = []
     for tag, vtune in vtunes.items():
-        values = {"POINTS": AC_POINTS, "FLOW": f"{AC_SPAN[0]:.6g}", "FHIGH": f"{AC_SPAN[1]:.6g}"}
+        values = {"POINTS": AC_POINTS, "FLOW": f"{AC_SPAN[0]:.6g}", "FHIGH": f"{AC_SPAN[1]:.6g}",
+                  "GMFREQ": f"{GM_FREQUENCY:.6g}"}
         jobs.append((f"op_{tag}", deck(setting, "op.sp", f"op_{tag}", vtune, values)))
     logs = run_all(setting, jobs)
     points = {}
     for tag in vtunes:
         values = tagged(logs[f"op_{tag}"])
-        missing = [key for key in ("gmp", "gmn", "vreg", "vba", "vbb", "ireg", *GATES) if key not in values]
+        missing = [key for key in ("gmp", "gmn", "vreg", "vba", "vbb", "sp", "sn", *GATES) if key not in values]
         if missing:
             raise BenchError(f"op_{tag}: no {', '.join(missing)} in its log")
+        for side in ("gmp", "gmn"):
+            if not values[side] > 0:
+                raise BenchError(f"op_{tag}: the pair's transconductance {side} reads {values[side]:.4g} S")
         points[tag] = values
     return points
 
 
 @dataclass(frozen=True)
 class Step:
-    kind: str        # base, vreg0, a gate's name, tail or vreg
+    kind: str        # base, vreg0, a gate's name, tail or vreg; tonebase, tonestep or tone for the tone check
     tag: str
     size: float
 
@@ -359,11 +391,15 @@ def base_stop():
     return SETTLE + WINDOW
 
 
+def tone_stop():
+    return TONE_SETTLE + TONE_PERIODS / TONE_HZ
+
+
 def transient_deck(setting, points, tag, kind, size=0.0, time_step=STEP, name=None):
     point = points[tag]
     values = {"STEP": f"{time_step:.6g}", "STOP": f"{base_stop():.6g}", "ITAIL": 0, "IC": ""}
     if kind in ("vreg", "vreg0"):
-        held = {"v(xtank.vbb)": point["vbb"], "v(vbpb)": point["vbpb"], "v(vbnb)": point["vbnb"]}
+        held = {f"v({DUT}.xtank.vbb)": point["vbb"], f"v({DUT}.vbpb)": point["vbpb"], f"v({DUT}.vbnb)": point["vbnb"]}
         values["VREG"] = f"{point['vreg'] + size:.9g}"
         values["IC"] = ".ic " + " ".join(f"{node}={value:.9g}" for node, value in held.items())
         del values["ITAIL"]
@@ -372,6 +408,14 @@ def transient_deck(setting, points, tag, kind, size=0.0, time_step=STEP, name=No
         values["ITAIL"] = f"{size:.6g}"
     elif kind in GATES:
         values["IC"] = gate_conditions(point, kind, size)
+    elif kind == "tonebase":
+        values["TONE"] = tone_lines(point["vbpa"], 0.0)
+    elif kind == "tonestep":
+        values["IC"] = gate_conditions(point, "vbpa", size)
+        values["TONE"] = tone_lines(point["vbpa"] + size, 0.0)
+    elif kind == "tone":
+        values["STOP"] = f"{tone_stop():.6g}"
+        values["TONE"] = tone_lines(point["vbpa"], TONE_AMPLITUDE)
     elif kind != "base":
         raise BenchError(f"unknown transient {kind!r}")
     return deck(setting, "tran.sp", name, VTUNES[tag], values, point["vbpa"])
@@ -383,42 +427,63 @@ def gate_conditions(point, gate, size):
     Without the others, the stepped gate would pull its filter node, and with it the other side's
     gate, through the 2 Mohm resistors while the operating point is found.
     """
-    held = {"v(xtank.vba)": point["vba"], "v(xtank.vbb)": point["vbb"], **{f"v({g})": point[g] for g in GATES}}
-    held[f"v({gate})"] = point[gate] + size
+    held = {f"v({DUT}.xtank.vba)": point["vba"], f"v({DUT}.xtank.vbb)": point["vbb"],
+            **{f"v({DUT}.{g})": point[g] for g in GATES}}
+    held[f"v({DUT}.{gate})"] = point[gate] + size
     return ".ic " + " ".join(f"{node}={value:.9g}" for node, value in held.items())
 
 
+def tone_lines(level, amplitude):
+    """The tone source on vbpa, at a DC level and a peak amplitude, and the hold on vtune."""
+    return (f"* TONE ON VBPA\n"
+            f"Vtone tone_src 0 dc {level:.9g} sin({level:.9g} {amplitude:.6g} {TONE_HZ:.6g})\n"
+            f"Rtone tone_src {DUT}.vbpa {TONE_SOURCE:.6g}\n"
+            f"* At the tone frequency the varactor's own capacitance into the 1 kohm tuning source\n"
+            f"* would move vtune, which it does not at 1 MHz, so vtune is held in every tone run.\n"
+            f"Chold vtune 0 {TUNE_HOLD:.6g}\n")
+
+
 def first_size(kind):
-    return {"tail": TAIL_STEP, "vreg": VREG_STEP, "base": (0.0, 0.0), "vreg0": (0.0, 0.0)}.get(kind, GATE_STEP)
+    fixed = {"tail": TAIL_STEP, "vreg": VREG_STEP}
+    if kind in fixed:
+        return fixed[kind]
+    if kind in (*GATES, "tonestep"):
+        return GATE_STEP
+    return (0.0, 0.0)
 
 
 def shift_of(setting, step, bases, name=None):
     """(frequency shift, change of the stepped quantity) of one sensitivity run against its base."""
     table = read_wave(setting, name or step.name)
     if step.kind == "vreg":
-        base = window(read_wave(setting, f"vreg0_{step.tag}"), SETTLE, base_stop(), averaged=("v(vreg)",))
-        moved = window(table, SETTLE, base_stop(), averaged=("v(vreg)",))
-        return moved.frequency - base.frequency, moved.means["v(vreg)"] - base.means["v(vreg)"]
+        base = window(read_wave(setting, f"vreg0_{step.tag}"), SETTLE, base_stop(), averaged=("reg",))
+        moved = window(table, SETTLE, base_stop(), averaged=("reg",))
+        return moved.frequency - base.frequency, moved.means["reg"] - base.means["reg"]
     base = bases[step.tag]
     if step.kind == "tail":
         moved = window(table, SETTLE, base_stop())
         return moved.frequency - base.frequency, step.size
-    vector = f"v({step.kind})"
+    vector = "vbpa" if step.kind == "tonestep" else step.kind
     moved = window(table, SETTLE, base_stop(), averaged=(vector,))
     return moved.frequency - base.frequency, moved.means[vector] - base.means[vector]
 
 
-def transient_stage(setting, points):
-    kinds = ("base", "vreg0", *GATES, "tail", "vreg")
-    steps = {(kind, tag): Step(kind, tag, first_size(kind)[0]) for tag in points for kind in kinds}
-    run_all(setting, [(step.name, transient_deck(setting, points, step.tag, step.kind, step.size, name=step.name))
-                      for step in steps.values()])
-    bases = {tag: window(read_wave(setting, f"base_{tag}"), SETTLE, base_stop(),
-                         averaged=(*map("v({})".format, GATES), "preg"))
-             for tag in points}
+def sensitivity_runs(setting, points, steps, bases, extra=()):
+    """Run the steps and any extra (name, text) jobs, and return each step's (shift, change).
+
+    A step that moved f less than MIN_SHIFT is rerun once with a larger size.
+    """
+    base_kinds = ("base", "vreg0", "tonebase")
+    jobs = [(step.name, transient_deck(setting, points, step.tag, step.kind, step.size, name=step.name))
+            for step in steps.values()]
+    run_all(setting, [*extra, *jobs])
+    averaged = {"base": (*GATES, "preg"), "tonebase": ("vbpa",)}
+    for step in steps.values():
+        if step.kind in averaged:
+            bases[step.tag] = window(read_wave(setting, step.name), SETTLE, base_stop(), averaged=averaged[step.kind])
 
     # RERUNS WITH LARGER STEPS
-    shifts = {key: shift_of(setting, step, bases) for key, step in steps.items() if step.kind not in ("base", "vreg0")}
+    shifts = {key: shift_of(setting, step, bases) for key, step in steps.items() if step.kind not in base_kinds}
     again = []
     for key, (shift, _) in shifts.items():
         step = steps[key]
@@ -436,6 +501,14 @@ def transient_stage(setting, points):
         if abs(shift) < MIN_SHIFT:
             print(f"leeson_bench: note: the {steps[key].name} step of {steps[key].size:.3g} moved f by only "
                   f"{shift / 1e6:.3g} MHz", file=sys.stderr)
+    return shifts
+
+
+def transient_stage(setting, points):
+    kinds = ("base", "vreg0", *GATES, "tail", "vreg")
+    steps = {(kind, tag): Step(kind, tag, first_size(kind)[0]) for tag in points for kind in kinds}
+    bases = {}
+    shifts = sensitivity_runs(setting, points, steps, bases)
     return bases, steps, shifts
 
 
@@ -451,6 +524,9 @@ def small_stage(setting, points, bases):
                   "POINTS": OPENED_POINTS, "FLOW": f"{carrier * (1 - OPENED_SPAN):.9g}",
                   "FHIGH": f"{carrier * (1 + OPENED_SPAN):.9g}"}
         jobs.append((f"small_{tag}", deck(setting, "small.sp", f"small_{tag}", VTUNES[tag], values, points[tag]["vbpa"])))
+        values = {"SP": f"{points[tag]['sp']:.9g}", "SN": f"{points[tag]['sn']:.9g}",
+                  "VREG": f"{points[tag]['vreg']:.9g}", "OFFSET": f"{OFFSET:.6g}"}
+        jobs.append((f"tail_{tag}", deck(setting, "tail.sp", f"tail_{tag}", VTUNES[tag], values)))
     return openings, run_all(setting, jobs)
 
 
@@ -460,14 +536,44 @@ def halfstep(setting, points, bases, steps, shifts, kind="vbpa", tag="vt07"):
     names = {"base": f"base_{tag}_halfstep", kind: f"{step.name}_halfstep"}
     run_all(setting, [(names[run], transient_deck(setting, points, tag, run, size, STEP / 2, names[run]))
                       for run, size in (("base", 0.0), (kind, step.size))])
-    base = window(read_wave(setting, names["base"]), SETTLE, base_stop(), averaged=(f"v({kind})",))
+    base = window(read_wave(setting, names["base"]), SETTLE, base_stop(), averaged=(kind,))
     shift, _ = shift_of(setting, step, {tag: base}, names[kind])
     return shift - shifts[(kind, tag)][0], base.frequency - bases[tag].frequency
 
 
+def tone_check(setting, points, tag):
+    """Figures of the tone check: the FM sideband of a tone on vbpa, measured and predicted."""
+    steps = {("tonebase", tag): Step("tonebase", tag, 0.0),
+             ("tonestep", tag): Step("tonestep", tag, first_size("tonestep")[0])}
+    tone = Step("tone", tag, TONE_AMPLITUDE)
+    bases = {}
+    extra = [(tone.name, transient_deck(setting, points, tag, "tone", name=tone.name))]
+    shift, moved = sensitivity_runs(setting, points, steps, bases, extra)[("tonestep", tag)]
+    slope = sensitivity(shift, moved, steps[("tonestep", tag)].name)
+
+    table = read_wave(setting, tone.name)
+    try:
+        lines = leeson.fm_lines(table.scale, table.column("tp") - table.column("tn"), TONE_HZ, TONE_SETTLE,
+                                TONE_PERIODS)
+        gate = leeson.tone_amplitude(table.scale, table.column("vbpa"), TONE_HZ, TONE_SETTLE, TONE_PERIODS)
+        tune = leeson.tone_amplitude(table.scale, table.column("tune"), TONE_HZ, TONE_SETTLE, TONE_PERIODS)
+    except ValueError as error:
+        raise BenchError(f"{tone.name}: {error}") from None
+    if not gate > 0:
+        raise BenchError(f"{tone.name}: no tone reached vbpa")
+
+    # The tone's power A^2/2 stands in for a density in 1 Hz, so the prediction is the bench's own FM term.
+    predicted = leeson.fm_term_dbc(slope, gate**2 / 2, TONE_HZ)
+    measured = lines.fm_dbc
+    return {"f0_tone_ghz": lines.carrier_hz / 1e9, "k_vbpa_tone_mhz_per_v": slope / 1e6,
+            "tone_gate_mv": gate * 1e3, "tone_vtune_pct": 100 * tune / gate, "tone_am_index": lines.am_index,
+            "tone_measured_dbc": measured, "tone_predicted_dbc": predicted,
+            "tone_error_db": abs(measured - predicted)}
+
+
 # FIGURES
 
-def figures_of(setting, tag, base, negative, log, steps, shifts):
+def figures_of(setting, tag, base, negative, log, tail_log, steps, shifts):
     """Every figure of one Vtune, as {name: value}, and its phase noise."""
     out, terms = {}, {}
     carrier = base.frequency
@@ -485,6 +591,7 @@ def figures_of(setting, tag, base, negative, log, steps, shifts):
         raise BenchError(f"small_{tag}: the opened tank still shows {conductance * 1e3:.3g} mS at the carrier")
     power = signal_power(base.differential, conductance)
     tank = contributions(noise_block(log, "tank"), f"small_{tag} tank")
+    tank.check_core()
     factor = leeson.noise_factor(tank.total, tank.part(TANK_LOSS))
     terms["leeson"] = leeson.leeson_dbc(factor, power, q, carrier, OFFSET, setting.temperature)
     out[f"gneg_{tag}_ms"] = negative * 1e3
@@ -509,12 +616,12 @@ def figures_of(setting, tag, base, negative, log, steps, shifts):
     deviations = [correlated_deviation([slope[g] for g in GATES], [gates[g].part([source]) for g in GATES])
                   for source in VB_FILTER]
     terms["vb"] = leeson.fm_term_dbc(1.0, sum(d**2 for d in deviations), OFFSET)
-    tail = contributions(noise_block(log, "tail"), f"small_{tag} tail")
+    tail = contributions(noise_block(tail_log, "tail"), f"tail_{tag} tail")
     terms["tail"] = leeson.fm_term_dbc(slope["tail"], tail.total**2, OFFSET)
     vreg = contributions(noise_block(log, "vreg"), f"small_{tag} vreg")
     terms["vreg"] = leeson.fm_term_dbc(slope["vreg"], vreg.total**2, OFFSET)
     for side in ("p", "n"):
-        out[f"tail_{side}_{tag}_pa"] = contributions(noise_block(log, f"tail{side}")).total * 1e12
+        out[f"tail_{side}_{tag}_pa"] = contributions(noise_block(tail_log, f"tail{side}"), f"tail_{tag}").total * 1e12
     out[f"vreg_noise_{tag}_nv"] = vreg.total * 1e9
 
     # EXTRA RESISTOR CHECK
@@ -536,14 +643,21 @@ def figures_of(setting, tag, base, negative, log, steps, shifts):
     return out, pn, check
 
 
-def run(setting, tags=None):
+def run(setting, tags=None, tone=False):
     vtunes = {tag: VTUNES[tag] for tag in (tags or VTUNES)}
     points = op_stage(setting, vtunes)
+    figures, results, checks = {"band_code": setting.code}, {}, {}
+    if tone:
+        (tag,) = vtunes
+        return figures | tone_check(setting, points, tag), checks
+
     bases, steps, shifts = transient_stage(setting, points)
     negatives, logs = small_stage(setting, points, bases)
-    figures, results, checks = {"band_code": setting.code}, {}, {}
     for tag in vtunes:
-        out, pn, check = figures_of(setting, tag, bases[tag], negatives[tag], logs[f"small_{tag}"], steps, shifts)
+        figures[f"gm_p_{tag}_ms"] = points[tag]["gmp"] * 1e3
+        figures[f"gm_n_{tag}_ms"] = points[tag]["gmn"] * 1e3
+        out, pn, check = figures_of(setting, tag, bases[tag], negatives[tag], logs[f"small_{tag}"],
+                                    logs[f"tail_{tag}"], steps, shifts)
         figures |= out
         results[tag] = {"pn": pn, "f0": bases[tag].frequency, "pdiss": bases[tag].means["preg"]}
         if check is not None:
@@ -567,14 +681,18 @@ def main(argv=None):
                         help="add this resistor from vbpa to a source at its bias, and check that its term is seen")
     parser.add_argument("--vtune", choices=list(VTUNES), action="append",
                         help="run only these Vtune settings (no pn_1m_dbc then)")
+    parser.add_argument("--tone", action="store_true",
+                        help="in place of the phase noise, check a tone's FM sideband on vbpa against its prediction")
     args = parser.parse_args(attach_values(sys.argv[1:] if argv is None else argv))
     if args.extra_rb < 0:
         parser.error("--extra-rb must be positive")
+    if args.tone and (args.extra_rb or len(args.vtune or ()) != 1):
+        parser.error("--tone takes exactly one --vtune and no --extra-rb")
 
     print("phase-noise figures are estimates from .noise", file=sys.stderr)
     try:
         setting = setting_from(os.environ, args.extra_rb)
-        figures, checks = run(setting, args.vtune)
+        figures, checks = run(setting, args.vtune, args.tone)
     except (BenchError, DataError, measure.MeasureError, ValueError) as error:
         print(f"leeson_bench: {error}", file=sys.stderr)
         return 1

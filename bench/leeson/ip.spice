@@ -1,27 +1,18 @@
-* leeson: the blocks as dibcolpittsvco_open wires them, less the regulator
+* leeson: the open top on bench sources, with the output block on a supply of its own
 
 * THE IP
-* 0 V probes between the tail's outputs and the pair's sources
-Xtail vdd 0 vref vreg en tailp tailn vco_tail
-Vprobep tailp sp 0
-Vproben tailn sn 0
-Xcore tp tn sp sn vbpa vbna vbpb vbnb vtune 0 vco_core
-Xtank tp tn vbpa vbna vbpb vbnb vref vreg band0 band1 vdd 0 vco_tank
-Xout vdd 0 tp tn en clk vco_out
-Xindp tp 0 vco_ind
-Xindn tn 0 vco_ind
+* sense tied to the force pin, as the top ties it
+Xdut vdd 0 vref vtune en band0 band1 clk vreg vreg vddout dibcolpittsvco_open
 Cload clk 0 50f
 
-* WIRE LOADS
-Xwreg vreg 0 vco_reg_wires
-Xwtail sp sn 0 vco_tail_wires
-Xwcore tp tn sp sn vtune 0 vco_core_wires
-Xwtank tp tn 0 vco_tank_wires
-Xwout tp tn clk 0 vco_out_wires
-
-* SUPPLY, REFERENCE AND TUNING
+* SUPPLIES
+* vdd feeds the regulator, and through it the tail and the core, so its power is the one the FOM counts
 Vsupply vdd_src 0 {supply}
 Rsupply vdd_src vdd 0.2
+Voutsupply vddout_src 0 {supply}
+Routsupply vddout_src vddout 0.2
+
+* REFERENCE AND TUNING
 Vref vref_src 0 1.2
 Rref vref_src vref 1k
 Cref vref 0 10p

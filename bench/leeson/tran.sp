@@ -3,30 +3,38 @@
 .include @NETLIST@
 .include @ROOT@/netlist/vco_ind.spice
 .include @ROOT@/netlist/wires.spice
+.include @ROOT@/netlist/dibcolpittsvco.spice
 .param supply={vdd} vtune_v=@VTUNE@ code=@CODE@
 .include @ROOT@/bench/leeson/ip.spice
-.include @ROOT@/bench/leeson/regulator.spice
 @EXTRA@
 .options sparse
 
 * START
 * A current pulse rather than .ic on the tank, because .ic on tp and tn would leave a charge on
 * the varactor gates that their 2 Mohm bias takes 14 us to remove.
-Ikick tn tp pulse(0 1m 0.1n 10p 10p 100p)
+Ikick xdut.tn xdut.tp pulse(0 1m 0.1n 10p 10p 100p)
 
 * SENSITIVITY STEPS
-Iinjectp 0 sp @ITAIL@
-Iinjectn 0 sn @ITAIL@
+Iinjectp 0 xdut.sp @ITAIL@
+Iinjectn 0 xdut.sn @ITAIL@
 @IC@
+@TONE@
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tp) v(tn) v(vbpa) v(vbna) v(vbpb) v(vbnb) v(vddreg) i(vregsupply)
+save v(xdut.tp) v(xdut.tn) v(xdut.vbpa) v(xdut.vbna) v(xdut.vbpb) v(xdut.vbnb) v(vtune) v(vdd) i(vsupply)
 tran @STEP@ @STOP@ 0 @STEP@
-let preg = -v(vddreg) * i(vregsupply)
-wrdata @DIR@/@NAME@.txt v(tp) v(tn) v(vbpa) v(vbna) v(vbpb) v(vbnb) preg
+let tp = v(xdut.tp)
+let tn = v(xdut.tn)
+let vbpa = v(xdut.vbpa)
+let vbna = v(xdut.vbna)
+let vbpb = v(xdut.vbpb)
+let vbnb = v(xdut.vbnb)
+let preg = -v(vdd) * i(vsupply)
+let tune = v(vtune)
+wrdata @DIR@/@NAME@.txt tp tn vbpa vbna vbpb vbnb preg tune
 echo "@@ done 1"
 .endc
 .end
