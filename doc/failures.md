@@ -90,3 +90,23 @@ The top bench took the clock's swing as its maximum minus its minimum, which cou
 overshoot and gave swings above 100 percent. It now reads the settled levels a quarter period
 after each crossing. The output rails also settle with a 50 ns time constant once the tank runs,
 so top, duty and power now measure from 150 ns, not 40 ns.
+
+## Extracted core ran about 5 percent low
+The first extraction of the drawn core carried about 0.46 pF of wiring on each tank node. About
+half is Magic's metal 4 over metal 3 across the MIM plates, the rest the pair's interleaved source
+and drain strips and the coupling to the varactor gates. The corner's band then topped out at
+2.506 GHz at tt, 2.512 GHz at ff_hot and 2.519 GHz at ss_cold (single `signoff sim` tune runs on
+the extracted core), against 2.50 GHz. C1 and C2 shrank from 0.72 and 2.18 pF to 0.58 and 1.74 pF,
+which keeps n = 0.25 and moves the band up about 2 percent, to 2.563, 2.564 and 2.591 GHz with
+the bottom of each band at least 96 MHz under 2.30 GHz.
+
+## Coupling capacitors lost their top plates in extraction
+With via4 drawn straight over a MIM's via3 array, Magic's extraction left the top plate of each
+coupling capacitor unconnected, and LVS found the four capacitors floating. The via4 rows now sit
+every 4 um on the top plate with the via3 rows kept clear of them.
+
+## Tail noise counted the regulator twice
+The phase-noise bench read the tail's output noise with the whole IP around it, so the regulator's
+noise reaching the sinks through vreg (about 8 of 16 pA/rtHz at 1 MHz) was counted in the tail
+term and again in the vreg term, whose sensitivity run already moves the tail with vreg. The tail
+term now comes from a deck of the tail alone on a stiff vreg, 1.8 dB lower at tt (schematic).
