@@ -39,9 +39,12 @@ XMe2p enl enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMe2n enl enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STEERING, core when en is high, dummy when low
-* NMOS switches, because sp and sn sit near 0.5 V where a PMOS switch has no overdrive
-XMsp op enl sp vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=122 ps=122 $ about 20 ohm, 25 mV drop
-XMsn on enl sn vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=122 ps=122
+* NMOS switches, because sp and sn sit near 0.5 V where a PMOS switch has no overdrive. The core's
+* two sit in their own p-wells inside a deep n-well with the body on the source. With the body on
+* vss, the gate at vdd put the whole supply across gate and body, and the pair's source swing
+* coupled onto the gate added to it.
+XMsp op enl sp sp sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=122 ps=122 $ about 20 ohm, 25 mV drop
+XMsn on enl sn sn sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=122 ps=122
 XMdp op enb dum vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=122 ps=122
 XMdn on enb dum vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=17.4 as=17.4 pd=122 ps=122
 

@@ -15,23 +15,32 @@ XRbpb vbb vbpb vss sky130_fd_pr__res_high_po w=0.35 l=2100
 XRbnb vbb vbnb vss sky130_fd_pr__res_high_po w=0.35 l=2100
 
 * BAND CONTROL INVERTERS
-XMi0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, minimum size
+* Both stages run from vreg. An off switch's drain then sits at 1.40 V, so the swing of about
+* 0.35 V on it stays under 1.98 V and vdd no longer moves its junction capacitance. An on switch's
+* gate sits at 1.40 V, because the tank current pulls its drain below ground and a gate at vdd
+* would put more than the supply across it. A high input from logic on vdd is above vreg, which
+* only holds the first PMOS further off.
+XMi0p band0b band0 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, minimum size
 XMi0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi1p band1b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg0p band0g band0b vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg0n band0g band0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi1p band1b band1 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMi1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMg1p band1g band1b vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg1n band1g band1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BAND BANK, band0 one unit, band1 two
 XCb0p tp x0p sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ 0.27 pF, about 4 percent of frequency per step
 XCb0n tn x0n sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
-XMs0p x0p band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=82 ps=82 $ 19 ohm on, so the switched branch has a Q near 13
-XMs0n x0n band0 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=82 ps=82
-* off switch drains held at vdd, so the swing never forward-biases them
+XMs0p x0p band0g vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=114 ps=114 $ 19 ohm on with 1.40 V of gate drive, so the switched branch has a Q near 13
+XMs0n x0n band0g vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=114 ps=114
+* off switch drains held at vreg, so the swing never forward-biases them
 XRo0p band0b x0p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, far above the branch impedance at 2.4 GHz
 XRo0n band0b x0n vss sky130_fd_pr__res_high_po w=0.35 l=100
 XCb1p tp x1p sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4 $ twice band0
 XCb1n tn x1n sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XMs1p x1p band1 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=164 ps=164 $ twice band0
-XMs1n x1n band1 vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=164 ps=164
+XMs1p x1p band1g vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=16 ad=32.48 as=32.48 pd=228 ps=228 $ twice band0
+XMs1n x1n band1g vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=16 ad=32.48 as=32.48 pd=228 ps=228
 XRo1p band1b x1p vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRo1n band1b x1n vss sky130_fd_pr__res_high_po w=0.35 l=100
 .ends vco_tank
