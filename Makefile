@@ -38,15 +38,17 @@ setup:
 layout: setup
 	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
 
+# Magic's netlist, then the simulated one with parallel fingers merged
 extract: layout
-	signoff extract signoff/vco_core.toml vco_core
+	signoff extract layout/vco_core_magic.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 # committed picture, remade by hand after a layout change
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
 
 # SIGN-OFF
-test: setup pytest layout signoff
+test: setup pytest extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -32,7 +32,7 @@ XMg1n band1g band1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * BAND BANK, band0 one unit, band1 two
 XCb0p tp x0p sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ 0.27 pF, about 4 percent of frequency per step
 XCb0n tn x0n sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
-XMs0p x0p band0g vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=114 ps=114 $ 19 ohm on with 1.40 V of gate drive, so the switched branch has a Q near 13
+XMs0p x0p band0g vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=114 ps=114 $ 15 ohm on with 1.40 V of gate drive, so the switched branch has a Q near 16
 XMs0n x0n band0g vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=114 ps=114
 * off switch drains held at vreg, so the swing never forward-biases them
 XRo0p band0b x0p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, far above the branch impedance at 2.4 GHz

@@ -110,3 +110,35 @@ The phase-noise bench read the tail's output noise with the whole IP around it, 
 noise reaching the sinks through vreg (about 8 of 16 pA/rtHz at 1 MHz) was counted in the tail
 term and again in the vreg term, whose sensitivity run already moves the tail with vreg. The tail
 term now comes from a deck of the tail alone on a stiff vreg, 1.8 dB lower at tt (schematic).
+
+## Band switches past the highest supply
+At ff_hot on code 0 the off band switches' drains were held at vdd through 100 kohm, and the tank
+swing of about 0.35 V rode on them through the band capacitors. Drain to gate read 2.33 V on a
+1.8 V device (stress bench at ff_hot, extracted core, unrepaired tank), and vdd moved the drains'
+junction capacitance, a pushing path (0.62 MHz at ff_hot against 0.14 MHz after the fix, single
+pushing runs). The band inverters now run from vreg. The on switch's gate was then still at the
+band pin's vdd while the tank current pulled its drain about 35 mV under ground, which would put
+about 2.02 V across it at 1.98 V on any code but 0. A second inverter on vreg now drives the switch
+gates, and the switches are 1.4 times wider for the lower drive (15 ohm on at tt and ss_cold).
+
+## Steering switches at the supply
+With the stress bench reading the tail, the core's steering switches had their gates at vdd and
+their bodies on vss, and the pair's source swing coupled onto the gates. At ff_hot the largest
+voltage across them read 1.9797 V against 1.98 V. Running their gate buffer from vreg instead
+starved them, because sp sits near 0.55 V. The switch dropped 289 mV at tt and the tail fell to
+0.45 mA at ss_cold (operating points, schematic). The two switches now sit in their own p-wells
+inside a deep n-well with the body on the source, which drops 24 mV at tt and 51 mV at ss_cold
+and leaves vdd minus the source voltage across gate and body.
+
+## Per-finger extraction tripled the run time
+Magic's netlist has every finger as a device of its own, 162 MOS devices in the core against 6 in
+the schematic. The top bench took 6.9 CPU minutes on it against 2.3 on the same extraction with the
+parallel fingers merged, and the whole sign-off run took 36 minutes on 8 cores. `make extract` now
+merges parallel fingers (layout/merge_fingers.py) and the configurations simulate that netlist.
+It reads 3 MHz higher at tt (2.3650 against 2.3618 GHz) and 3 percent lower in amplitude.
+
+## Schematic fault no longer reached the simulation
+The planted coupling-capacitor typo patched the core's schematic, which the benches stopped using
+once the core was judged extracted, so function_typical no longer failed on it. The same typo is
+now caught by LVS in the core's configuration, and a band-capacitor typo in vco_tank, which stays
+schematic, is the planted fault for function_typical.
