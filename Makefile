@@ -68,18 +68,21 @@ limits:
 SWEEPS := sweeps/sweeps.toml
 JOBS ?= 4
 CROSSING_BENCHES := regloop selfbias top startup tune stress
+BAND_BENCHES := regloop top startup tune stress
 
 # varactor gates started from the operating point against their settled charge
 settle:
 	signoff sim $(SWEEPS) settle --corner tt,ff_hot -j $(JOBS) --out build/settle
 
-# slow and hot, fast and cold, fast and hot at low supply, and passives against transistors
+# slow and hot, fast and cold, fast and hot at low supply, and passives against transistors, each on
+# the band that covers there. A missed row is recorded rather than stopping the rest.
 crossings:
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=100 -j $(JOBS) --out build/crossings/ss_hot
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 -j $(JOBS) --out build/crossings/ff_cold
-	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 -j $(JOBS) --out build/crossings/ff_hot_low
-	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_low_rc -j $(JOBS) --out build/crossings/ss_low_rc
-	signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_high_rc -j $(JOBS) --out build/crossings/ff_high_rc
+	-signoff sim $(CONFIG) $(BAND_BENCHES) --corner ss_cold --at temp=100 --at band=0 -j $(JOBS) --out build/crossings/ss_hot
+	-signoff sim $(CONFIG) selfbias --corner ss_cold --at temp=100 -j $(JOBS) --out build/crossings/ss_hot_selfbias
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 -j $(JOBS) --out build/crossings/ff_cold
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 -j $(JOBS) --out build/crossings/ff_hot_low
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_low_rc -j $(JOBS) --out build/crossings/ss_low_rc
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_high_rc -j $(JOBS) --out build/crossings/ff_high_rc
 
 # 20 fixed-seed samples of the whole IP's frequency and swing at tt
 mismatch:

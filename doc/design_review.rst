@@ -64,3 +64,76 @@ CI run of commit 12d3e87 on the schematic, at tt, and the README's results table
        during the transient
      - ripple at tt (-54.4 dBc), leeson's vreg term, and the project row vreg_sensitivity, which
        holds leeson's fast vreg sensitivity within 100 MHz/V at each Vtune (43.5 MHz/V) (built)
+
+Review of the first build
+-------------------------
+
+The landed netlists, benches and sign-off files were read once more after the first build, and
+three benches were rerun. The cases below were found on the schematic build and are repaired in
+the build that draws the core. Unless a row names another run, its figures are from the CI run
+named in the README's results table, with the core extracted and the other blocks on their
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 36 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The off band switches' drains sat at vdd and the tank swing rode on them. The top bench at
+       ff_hot on code 0 read 2.276 V across drain and gate of a 1.8 V device, and vdd moved the
+       drains' junction capacitance
+     - serious
+     - band inverters and a second stage for the switch gates on vreg, so off drains and on gates
+       sit at 1.40 V, switches 1.4 times wider. The core's steering switches, which the same bench
+       found at 1.9797 V, sit in deep-n-well p-wells with the body on the source
+     - the stress bench and the project row device_stress at every corner (1.781 V worst, a varactor's gate to body at tt on code 0). The
+       unrepaired tank read 2.333 V at ff_hot in a single run of the same bench
+   * - Pushing, duty, start-up, ripple and power ran code 1 at ff_hot, where tune and leeson chose
+       code 0 from a hand-typed table
+     - serious
+     - every deck runs ``code = {band}`` from the corner, leeson reads SIGNOFF_BAND, and tune
+       judges the corner's band and prints the band with the widest margin beside it
+     - every bench at every corner. tune's widest band equals the corner's band at all three
+       corners (codes 1, 1 and 0 at tt, ss_cold and ff_hot)
+   * - The phase-noise bench read the pair's gm by device name, matched loss elements by
+       schematic instance names and placed a hand copy of the top, so it would stop on the
+       extracted core or count the varactors' loss as active noise
+     - serious
+     - the pair's gm from an .ac run at the core's ports, loss elements named by block and device
+       kind, the project's own open top, and the tail's noise from a deck of the tail alone
+     - leeson on the extracted core at every corner (-114.7 dBc/Hz worst, at tt). A copy of the core with every
+       instance renamed gave the same figures within 0.01 % at tt (one run outside CI)
+   * - Frequencies were read before the varactor gates settled, about 6.5 MHz high at tt and
+       Vtune 0.7 V by the printed sensitivities
+     - minor
+     - ``make settle`` starts the gates from their operating point and from their settled
+       charge. Only Vtune 0.7 V moves by more than 2 MHz, so pushing starts from the settled
+       charge and tune from the operating point
+     - ``make settle`` at tt and ff_hot, recorded in the design notes (@@settle@@)
+   * - The ripple post's window started at 100 ns, before the output rails settle
+     - minor
+     - the window starts at 150 ns, as in top, duty and power
+     - supply_spur at tt (-53.6 dBc)
+   * - rb_term_check used one slope for its measured and its predicted term, so a factor of 2 in
+       the slope passed
+     - minor
+     - 20 mV at 20 MHz through 1 kohm on vbpa, its FM sideband at the tank against the one that
+       the bench's own vbpa sensitivity predicts
+     - the project row tone_fm_check at tt (0.44 dB)
+   * - Duty was read at the clock's own mid-swing, while the clock tree switches against vdd
+     - minor
+     - duty is read at both thresholds and the one further from 50 % is judged
+     - duty and duty_mismatch (47.6 % worst, at ss_cold, and 48.6 to 53.5 % over the 20 mismatch samples at tt)
+   * - The PMOS pair with a cascoded PMOS tail and the tail filter near 54 kHz depart from the
+       specification's block text
+     - minor
+     - accepted, with the reason and the cost of each in the design notes
+     - the design notes' table of departures
+   * - After en rises, clk sits high for about 10 ns and then gives runt pulses while the tank
+       grows, because the AC-coupled amplifier has no input yet
+     - minor
+     - not repaired in this build. No row covers it
+     - none yet

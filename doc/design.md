@@ -13,8 +13,8 @@ two-bit band bank.
 | Block | Contents | Main sizes |
 |---|---|---|
 | vco_core | pair, dividers, coupling caps, varactors | pfet_01v8_lvt 300/0.35 um a side, C1 0.58 pF, C2 1.74 pF, 2 x 3.2 pF coupling and 2 x 250/0.5 um varactor a side |
-| vco_tank | band bank, varactor bias filters, R_b | band caps 0.27 and 0.54 pF with NMOS switches, 2 Mohm and 10 pF (8 kHz) filters, 2 Mohm R_b per gate |
-| vco_tail | reference, filtered mirror, cascodes, steering, dummy | 100 uA reference from vref, 1:12 mirror, 32 kohm and 92 pF gate filter (54 kHz), NMOS steering switches |
+| vco_tank | band bank, varactor bias filters, R_b | band caps 0.27 and 0.54 pF with NMOS switches driven from vreg, 2 Mohm and 10 pF (8 kHz) filters, 2 Mohm R_b per gate |
+| vco_tail | reference, filtered mirror, cascodes, steering, dummy | 100 uA reference from vref, 1:12 mirror, 32 kohm and 92 pF gate filter (54 kHz), NMOS steering switches, the core's two in deep-n-well p-wells |
 | vco_reg | 5T OTA, PMOS pass, 7:6 divider, Miller compensation | pass pfet_01v8_lvt 480/0.35 um, 2 pF with 2 kohm, 0.2 mA minimum load, 124 pF of MOS decoupling |
 | vco_out | PMOS followers, self-biased amplifier, inverter chain with en | followers on vdd, amplifier and chain on rails filtered near 4 MHz |
 | vco_ind | lumped inductor | 1.6 nH with 2.41 ohm in series |
@@ -46,6 +46,34 @@ doc/vco_core_layout.png is drawn from the GDS by layout/plot.py (`make layout-pl
 extraction (`make extract`) adds a metal 4 to metal 3 overlap capacitance across every MIM plate on
 top of the MIM device itself, about 4 percent of each capacitor. We keep it, so the extracted core
 may read slightly low in frequency.
+
+## Device voltages
+Every 1.8 V device that the tank swing reaches must stay within 1.98 V, the highest supply, across
+any two terminals. The swing rides on the band switches, the pair, the varactors, the tail's
+steering switches and cascodes, and the output block's followers and amplifier inputs.
+
+- The band inverters and a second inverter stage that drives the switch gates run from vreg. An
+  off switch's drain sits at 1.40 V with the swing on top, and an on switch's gate at 1.40 V while
+  the tank current pulls its drain a little under ground.
+- The core's steering switches have their gates at vdd, so they sit in their own p-wells inside a
+  deep n-well with the body on the source. With the body on vss the pair's source swing coupled
+  onto the gate put a little more than the supply across gate and body.
+- The varactors' gates are the highest nodes, their bias plus the coupled swing, and they set the
+  figure at every corner.
+
+The stress bench reads every such device by its nets over 150 to 160 ns, on the corner's band and
+on code 0 (both switches off), at Vtune 0.2 and 1.2 V. The project row device_stress holds the
+largest voltage within 1.98 V at every corner.
+
+## Extracted netlist
+Magic's netlist of the core has every finger as a device of its own (162 MOS devices), which made
+each bench about three times slower than the same extraction with the parallel fingers merged.
+`make extract` therefore writes Magic's netlist through layout/vco_core_magic.toml and merges
+fingers that share model, L and all four nets into one device of nf fingers, adding widths,
+junction areas and perimeters (layout/merge_fingers.py). Every capacitance passes unchanged. The
+configurations simulate the merged netlist, which signoff requires to match the schematic and
+to hold at least half of Magic's capacitance. In single top runs at tt the merged netlist read 2.3650 GHz against 2.3618 GHz
+and a tank amplitude 3 percent lower than the per-finger one.
 
 ## Departures from the specification's circuit text
 Two departures from the specification's description of the blocks are accepted. Neither changes a
