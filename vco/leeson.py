@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal.windows import blackmanharris
 
-from vco import design
+from vco import design, measure
 from vco.units import attach_values, parse_value, positive
 from vco.wrdata import DataError, read_table
 
@@ -62,19 +62,10 @@ def noise_factor(total, tank):
 
 def _resampled(time, value, start, span):
     """value on a uniform grid over [start, start + span), as many points as the waveform has there."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
-        raise ValueError("time and value must be equal 1-D arrays of at least 3 points")
-    if not (np.isfinite(time).all() and np.isfinite(value).all()):
-        raise ValueError("the waveform holds NaN or infinite values")
-    if (np.diff(time) <= 0).any():
-        raise ValueError("time must increase")
     stop = start + span
-    if start < time[0] or stop > time[-1] * (1 + 1e-12):
-        raise ValueError(f"window {start:.6g} to {stop:.6g} s is not within the waveform's "
-                         f"{time[0]:.6g} to {time[-1]:.6g} s")
-    count = max(int(np.count_nonzero((time >= start) & (time < stop))), 4096)
+    inside, _ = measure.window_of(time, value, start, stop)
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    count = max(int(np.count_nonzero(inside < stop)), 4096)
     grid = start + np.arange(count) * (span / count)
     return np.interp(grid, time, value)
 

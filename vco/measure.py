@@ -21,7 +21,7 @@ def read_waveform(path, vector=0):
     return table.scale, table.column(vector)
 
 
-def _window(time, value, start=None, stop=None):
+def window_of(time, value, start=None, stop=None):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or len(time) < 3:
@@ -48,7 +48,7 @@ def mid_level(value):
 
 def crossings(time, value, level, edge="rising", start=None, stop=None):
     """Times where value passes level, by linear interpolation between samples."""
-    time, value = _window(time, value, start, stop)
+    time, value = window_of(time, value, start, stop)
     offset = value - level
     if edge == "rising":
         index = np.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))
@@ -63,7 +63,7 @@ def crossings(time, value, level, edge="rising", start=None, stop=None):
 def _level(time, value, start, stop, level):
     if level is not None:
         return level
-    return mid_level(_window(time, value, start, stop)[1])
+    return mid_level(window_of(time, value, start, stop)[1])
 
 
 def frequency(time, value, periods, start=None, stop=None, level=None):
@@ -108,7 +108,7 @@ def _vertex(time, value, index):
 def cycle_peaks(time, value, start=None, stop=None, level=None):
     """(cycle centre times, highs, lows) of each whole cycle between rising crossings."""
     level = _level(time, value, start, stop, level)
-    time, value = _window(time, value, start, stop)
+    time, value = window_of(time, value, start, stop)
     rising = crossings(time, value, level, "rising")
     if len(rising) < 2:
         raise MeasureError("no whole cycle in the window")
@@ -129,7 +129,7 @@ def swing_share(time, value, supply, start=None, stop=None, method="extremes"):
     if supply <= 0:
         raise MeasureError("supply must be positive")
     if method == "extremes":
-        window = _window(time, value, start, stop)[1]
+        window = window_of(time, value, start, stop)[1]
         swing = np.max(window) - np.min(window)
     elif method == "peaks":
         _, highs, lows = cycle_peaks(time, value, start, stop)
@@ -204,8 +204,8 @@ def sidebands(time, value, modulation, start=None, stop=None, carrier=None):
     number of bins from the carrier and scallop as it does. carrier, if given, is where to look
     for the carrier peak; otherwise the largest line above two modulation frequencies is taken.
     """
-    inside = _window(time, value, start, stop)[0]
-    time, value = _window(time, value)
+    inside = window_of(time, value, start, stop)[0]
+    time, value = window_of(time, value)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
     periods = math.floor((stop - start) * modulation * (1 + 1e-9))
