@@ -112,7 +112,7 @@ schematics.
      - ``make settle`` starts the gates from their operating point and from their settled
        charge. Only Vtune 0.7 V moves by more than 2 MHz, so pushing starts from the settled
        charge and tune from the operating point
-     - ``make settle`` at tt and ff_hot, recorded in the design notes (@@settle@@)
+     - ``make settle`` at tt and ff_hot, recorded in the design notes (3.8 MHz at tt and 2.6 MHz at ff_hot at Vtune 0.7 V, under 0.2 MHz at the band ends)
    * - The ripple post's window started at 100 ns, before the output rails settle
      - minor
      - the window starts at 150 ns, as in top, duty and power

@@ -65,6 +65,29 @@ The stress bench reads every such device by its nets over 150 to 160 ns, on the 
 on code 0 (both switches off), at Vtune 0.2 and 1.2 V. The project row device_stress holds the
 largest voltage within 1.98 V at every corner.
 
+## Varactor gate settling
+The varactor gates float on 2 Mohm with about 4 pF, so a transient keeps the gate charge it starts
+with for microseconds. The swing pulls each gate's mean a few millivolts off its bias until that
+charge has moved, and a frequency read within the first few hundred nanoseconds differs from the
+settled one. `make settle` starts the gates from their operating point, measures each gate's mean
+over the tune bench's window, moves its starting charge by the error, and repeats twice, on the
+corner's band. These figures come from that run on the circuit of commit 20799ea (core extracted).
+
+| Corner | Vtune | gate offset at the start | f settled minus f from the operating point |
+|---|---|---|---|
+| tt | 0.2 V | 0.6 mV | -0.03 MHz |
+| tt | 0.7 V | 6.3 mV | -3.76 MHz |
+| tt | 1.2 V | 0.4 mV | -0.01 MHz |
+| ff_hot | 0.2 V | 0.5 mV | -0.02 MHz |
+| ff_hot | 0.7 V | 5.6 mV | -2.56 MHz |
+| ff_hot | 1.2 V | 1.3 mV | -0.12 MHz |
+
+The band ends, which the tuning rows read, move by less than 0.2 MHz, so tune starts from the
+operating point. At Vtune 0.7 V the frequency moves by more than 2 MHz, so the pushing bench runs
+once from the operating point at each supply and then starts its measured runs from the settled
+charge, which leaves every gate's mean within 0.2 mV of its bias. The model's agreement point is
+also at 0.7 V, and its bench must start the same way.
+
 ## Extracted netlist
 Magic's netlist of the core has every finger as a device of its own (162 MOS devices), which made
 each bench about three times slower than the same extraction with the parallel fingers merged.
@@ -97,17 +120,21 @@ Other changes from the architecture note:
   core adds about 0.1 pF of wiring beside C1 and the layout's other parasitics lowered the band's
   top by about 5 percent.
 
-## Budgets against the first cut
-The architecture's budgets are design targets, not rows. These are where the first cut stands at
-tt, read from the leeson and regloop logs of the CI run of commit 12d3e87 (schematic).
+## Budgets against the build
+The architecture's budgets are design targets, not rows. The first cut's column is read from the
+leeson and regloop logs of the CI run of commit 12d3e87 (schematic), and the drawn core's from the
+same logs of the run named in the README's results table (core extracted), both at tt.
 
-| Budget | Target | First cut |
-|---|---|---|
-| core negative conductance over tank loss | 2.5 | 1.6 to 2.0 (gneg times rp, Vtune 0.2 to 1.2 V) |
-| tail noise per sink at 1 MHz | 30 pA/rtHz | 16 pA/rtHz |
-| df/dI of the tail | 20 MHz/mA | 29 to 128 MHz/mA, largest at Vtune 1.2 V |
-| frequency against vreg | 15 MHz/V | 6 to 43 MHz/V |
-| regulator phase margin | 60 degrees | 72 degrees |
+| Budget | Target | First cut | Drawn core |
+|---|---|---|---|
+| core negative conductance over tank loss | 2.5 | 1.6 to 2.0 (gneg times rp, Vtune 0.2 to 1.2 V) | 1.58 to 1.99 |
+| tail noise per sink at 1 MHz | 30 pA/rtHz | 16 pA/rtHz | 14 pA/rtHz |
+| df/dI of the tail | 20 MHz/mA | 29 to 128 MHz/mA, largest at Vtune 1.2 V | 26 to 118 MHz/mA |
+| frequency against vreg | 15 MHz/V | 6 to 43 MHz/V | 4 to 46 MHz/V |
+| regulator phase margin | 60 degrees | 72 degrees | 72 degrees |
+
+The core's own row, on the core with bench bias, reads 1.50 at tt, 1.60 at ss_cold and 1.32 at
+ff_hot against the 2.0 that the architecture set at the extremes.
 
 The df/dI and vreg sensitivities come from the amplitude. A change of tail current changes the
 swing, and the swing moves the mean voltage of the floating varactor gates and the average
