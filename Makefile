@@ -17,14 +17,14 @@ tank:
 	$(PYTHON) -m vco tank --L $(L) --Q $(Q) --C1 $(C1) --C2 $(C2) $(TANK_OPTIONS)
 
 # every term printed, phase-noise lines labelled as estimates
-leeson:
+leeson: extract
 	signoff sim $(CONFIG) leeson --corner $(CORNER) --out build/leeson/$(CORNER)
 	@sed -e '/_dbc = /s|$$| dBc/Hz, estimate from .noise|' build/leeson/$(CORNER)/spec/leeson/$(CORNER)/command.log
 
-leeson-check:
+leeson-check: extract
 	signoff sim $(CONFIG) leeson_rb --corner $(CORNER)
 
-leeson-tone:
+leeson-tone: extract
 	signoff sim $(CONFIG) leeson_tone --corner $(CORNER)
 
 gmid:
@@ -48,13 +48,13 @@ layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
 
 # SIGN-OFF
-test: setup pytest extract signoff
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits files are included, not run
-signoff:
+signoff: extract
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -71,12 +71,12 @@ CROSSING_BENCHES := regloop selfbias top startup tune stress
 BAND_BENCHES := regloop top startup tune stress
 
 # varactor gates started from the operating point against their settled charge
-settle:
+settle: extract
 	signoff sim $(SWEEPS) settle --corner tt,ff_hot -j $(JOBS) --out build/settle
 
 # slow and hot, fast and cold, fast and hot at low supply, and passives against transistors, each on
 # the band that covers there. A missed row is recorded rather than stopping the rest.
-crossings:
+crossings: extract
 	-signoff sim $(CONFIG) $(BAND_BENCHES) --corner ss_cold --at temp=100 --at band=0 --samples 0 -j $(JOBS) --out build/crossings/ss_hot
 	-signoff sim $(CONFIG) selfbias --corner ss_cold --at temp=100 --samples 0 -j $(JOBS) --out build/crossings/ss_hot_selfbias
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 --samples 0 -j $(JOBS) --out build/crossings/ff_cold
@@ -85,7 +85,7 @@ crossings:
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_high_rc --samples 0 -j $(JOBS) --out build/crossings/ff_high_rc
 
 # 20 fixed-seed samples of the whole IP's frequency and swing at tt
-mismatch:
+mismatch: extract
 	signoff sim $(SWEEPS) top --corner tt --samples 20 -j $(JOBS) --out build/mismatch
 
 # NOT BUILT YET
