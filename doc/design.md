@@ -88,6 +88,16 @@ once from the operating point at each supply and then starts its measured runs f
 charge, which leaves every gate's mean within 0.2 mV of its bias. The model's agreement point is
 also at 0.7 V, and its bench must start the same way.
 
+## Mismatch
+The duty row carries the sign-off's 20 mismatch samples. To see whether the pair's matching and
+the two sides' tanks matter anywhere else, `make mismatch` runs the same 20 fixed seeds through the
+top bench at tt, on the circuit of commit 20799ea (core extracted with merged fingers). The
+frequency at Vtune 0.7 V spreads with a sigma of 1.5 MHz (three sigma 2.361 to 2.370 GHz), the
+clock's swing with a sigma of 0.04 points (three sigma 94.8 to 95.1 percent) and the tank
+amplitude with a sigma of 2.9 mV. None comes near a limit, so no row is added. Note that the
+merged netlist gives each device one mismatch draw, where the per-finger netlist would draw each
+finger.
+
 ## Extracted netlist
 Magic's netlist of the core has every finger as a device of its own (162 MOS devices), which made
 each bench about three times slower than the same extraction with the parallel fingers merged.
