@@ -14,12 +14,12 @@ supply nor the regulated rail reaches them at the offsets that matter.
        │                                                     │ vco_out           │
  vref ─┤ vco_reg ── vreg ──┬── vco_tail ── sp, sn ──┐        │ PMOS followers,   │
        │ 5T OTA, PMOS pass,│   cascoded PMOS mirror,│        │ self-biased amp,  ├── clk (50 fF)
-       │ Miller, 124 pF    │   1.2 mA each, steered │        │ inverter chain on │
-       │                   │   to a dummy when en   │        │ a filtered rail   │
- en ───┼───────────────────┼── is low               │        └─────────┬─────────┘
+       │ Miller, 124 pF    │   54 kHz filter, 1.2 mA│        │ inverter chain on │
+       │                   │   each, to a dummy when│        │ a filtered rail   │
+ en ───┼───────────────────┼── en is low            │        └─────────┬─────────┘
        │                   │                  vco_core (PMOS pair,     │ tp, tn
        │                   │                  C1/C2, varactors) ── tp, tn ── L to vss
- band0, band1 ── vco_tank (band bank, bias filters, R_b) ── vbpa..vbnb
+ band0, band1 ── vco_tank (band bank switched from vreg, bias filters, R_b) ── vbpa..vbnb
  vtune ─────────────────────────────────── varactor sources and drains
 ```
 
@@ -36,43 +36,61 @@ supply nor the regulated rail reaches them at the offsets that matter.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 12d3e87, with an
-empty HOME, on 2026-12-21 (`signoff run signoff/dibcolpittsvco.toml`, schematic netlists of every
-block with estimated wire loads, no layout extracted yet). Worst is the worst value over the
-corners tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V,
-100 C, low R and C). Phase-noise figures are estimates from .noise. The run ended SIGNOFF OPEN and
-took 10 min 7 s on 8 cores (57 CPU minutes). A rerun at commit 675b153, whose later changes touch
-only documents, comments and the Python command options, gave the same figures in 10 min 26 s.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit aac45d0, with an
+empty HOME, on 2026-12-22 (`signoff run` on both configurations in signoff/). The core was drawn,
+extracted by Magic and simulated with its parallel fingers merged, and the other four blocks ran
+on their schematics with estimated wire loads. Worst is the worst value over the corners tt (tt,
+1.8 V, 27 C, code 1), ss_cold (ss, 1.62 V, 0 C, high R and C, code 1) and ff_hot (ff, 1.98 V,
+100 C, low R and C, code 0). Phase-noise figures are estimates from .noise. signoff's status
+column reads "met on the schematic" for every row of dibcolpittsvco, and its notes name vco_reg,
+vco_tail, vco_tank and vco_out as simulated from their SPICE netlists. The run ended SIGNOFF OPEN
+for dibcolpittsvco, with model_agreement the only open row, and SIGNOFF PASS for vco_core. The
+whole of `.ci/run` took 12 min 53 s on 8 cores (79 CPU minutes).
 
-| Row | Figure | Limit | Worst (where) | Status | Netlist |
+| Row | Figure | Limit | Worst (where) | Status | View |
 |---|---|---|---|---|---|
-| tuning_low | tune.f_lo_ghz | at most 2.30 GHz | 2.234 GHz (ff_hot) | met | schematic |
-| tuning_high | tune.f_hi_ghz | at least 2.50 GHz | 2.626 GHz (tt) | met | schematic |
-| phase_noise | leeson.pn_1m_dbc | at most -108 dBc/Hz | -114.0 dBc/Hz (tt) | met | schematic |
-| fom (stretch) | leeson.fom_dbc | at most -172 dBc/Hz, tt | -175.3 dBc/Hz | met | schematic |
-| pushing | pushing.df_mhz | at most 2 MHz | 1.24 MHz (ss_cold) | met | schematic |
-| supply_spur | ripple.spur_dbc | at most -45 dBc, tt | -54.4 dBc | met | schematic |
-| power | power.pvdd_mw | at most 12 mW, tt | 8.09 mW | met | schematic |
-| startup | startup.t90_ns | at most 300 ns | 22.0 ns (ff_hot) | met | schematic |
-| duty | duty.duty_pct | 45 to 55 % | 48.2 % (ff_hot), 51.4 % (tt) | met | schematic |
-| duty_mismatch | duty.duty_pct, 3 sigma of 20 samples | 45 to 55 % | 49.1 to 53.5 % (tt) | met | schematic |
-| function_typical | top.f_ghz | 2.30 to 2.50 GHz, tt | 2.407 GHz | met | schematic |
-| function | top.swing_pct | at least 90 % | 94.6 % (ff_hot) | met | schematic |
-| regulator_phase_margin | regloop.pm_deg | at least 45 deg | 68.6 deg (ff_hot) | met | schematic |
-| regulator_gain_margin | regloop.gm_db | at least 10 dB | 19.4 dB (ff_hot) | met | schematic |
-| converter_startup | selfbias.i_ratio | 0.9 to 1.1 | 1.000 | met | schematic |
+| tuning_low | tune.f_lo_ghz | at most 2.30 GHz | 2.199 GHz (ff_hot) | met | core extracted |
+| tuning_high | tune.f_hi_ghz | at least 2.50 GHz | 2.565 GHz (ff_hot) | met | core extracted |
+| phase_noise | leeson.pn_1m_dbc | at most -108 dBc/Hz | -114.7 dBc/Hz (tt) | met | core extracted |
+| fom (stretch) | leeson.fom_dbc | at most -172 dBc/Hz, tt | -175.9 dBc/Hz | met | core extracted |
+| pushing | pushing.df_mhz | at most 2 MHz | 0.21 MHz (tt) | met | core extracted |
+| supply_spur | ripple.spur_dbc | at most -45 dBc, tt | -53.6 dBc | met | core extracted |
+| power | power.pvdd_mw | at most 12 mW, tt | 8.07 mW | met | core extracted |
+| startup | startup.t90_ns | at most 300 ns | 17.0 ns (ff_hot) | met | core extracted |
+| duty | duty.duty_pct | 45 to 55 % | 47.6 % (ss_cold), 51.3 % at most | met | core extracted |
+| duty_mismatch | duty.duty_pct, 3 sigma of 20 samples | 45 to 55 % | 48.6 to 53.5 % (tt) | met | core extracted |
+| function_typical | top.f_ghz | 2.30 to 2.50 GHz, tt | 2.365 GHz | met | core extracted |
+| function | top.swing_pct | at least 90 % | 94.6 % (ff_hot) | met | core extracted |
+| regulator_phase_margin | regloop.pm_deg | at least 45 deg | 68.6 deg (ff_hot) | met | core extracted |
+| regulator_gain_margin | regloop.gm_db | at least 10 dB | 19.4 dB (ff_hot) | met | core extracted |
+| converter_startup | selfbias.i_ratio | 0.9 to 1.1 | 1.000 | met | schematic (vco_out alone) |
 | model_agreement | model.f_err_pct | at most 1 % | not measured | pending: the model is not built yet | none |
 
-The project adds two rows of its own: vreg_sensitivity (leeson.k_vreg_worst_mhz_per_v, at most
-100 MHz/V, worst 43.5 MHz/V at tt) and rb_term_check (leeson_rb.extra_rb_error_vt07_db, at most
-1 dB, 0.00001 dB at tt). The planted fault coupling_cap_typo was caught by function_typical. Every
-row is still judged on the schematic, because the core is not drawn yet. The open items are in
-signoff/pending.
+The project adds rows of its own:
+
+| Row | Figure | Limit | Worst (where) | Status | View |
+|---|---|---|---|---|---|
+| device_stress | stress.vmax_v | at most 1.98 V | 1.781 V (tt) | met | core extracted |
+| vreg_sensitivity | leeson.k_vreg_worst_mhz_per_v | at most 100 MHz/V | 46.3 MHz/V (tt) | met | core extracted |
+| rb_term_check | leeson_rb.extra_rb_error_vt07_db | at most 1 dB, tt | 0.000005 dB | met | core extracted |
+| tone_fm_check | leeson_tone.tone_error_db | at most 1 dB, tt | 0.44 dB | met | core extracted |
+| core_gneg_margin (vco_core) | core.gneg_margin | at least 1.3 | 1.319 (ff_hot) | met | core extracted |
+
+The core has zero DRC errors in KLayout's deck and Magic's full rules and matches its schematic in
+LVS, in 268 x 73 um (19,513 um2). The planted faults were each caught: band_cap_typo (a band
+capacitor typed ten times too wide) by function_typical, coupling_cap_typo (the core's coupling
+capacitors typed 4 um wide in the schematic) by LVS, and missing_c2_via3 (a via row left out of the
+layout) by LVS. The open items are in signoff/pending.
+
+![The core's layout](doc/vco_core_layout.png)
+
+Runs outside CI are recorded in the design notes: the crossings of the specification's ranges in
+doc/crossings.md, and the settled varactor gates and 20 mismatch samples of the whole IP's
+frequency and swing in doc/design.md.
 
 The IP has no clocked logic. en and band[1:0] are static CMOS inputs, so there is no logic bench
-and no logic fault. Not run yet: the model, the core's layout and extraction, and the single runs at
-the crossings of the specification's ranges (slow and cold, fast and hot at low supply) that come
-before the corners are closed.
+and no logic fault. Not built yet: the Verilog-A model, its agreement row and the circuit fault
+that must move a figure of the model.
 
 ## Use
 
@@ -86,7 +104,7 @@ On a fresh machine these two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make main` | installs the Python packages, prints the tank figures (`make tank`) and runs the phase-noise estimate at typical (`make leeson`) |
-| `make test` | installs the Python packages, runs pytest and then `signoff run signoff/dibcolpittsvco.toml` whole |
+| `make test` | installs the Python packages, runs pytest, draws and extracts the core, and runs `signoff run` whole on each configuration in signoff/ |
 
 Other targets:
 
@@ -95,19 +113,28 @@ Other targets:
 | `make tank L=1.6n Q=10 C1=1p C2=1p` | Colpitts negative resistance gm/(w^2 C1 C2), its margin over the series loss that the C1-C2 branch sees, the frequency from L, Cv and the series C1-C2, and the cross-coupled conductance. GM= and CV= override the design point |
 | `make leeson CORNER=tt` | every phase-noise term at Vtune 0.2, 0.7 and 1.2 V, the total and the figure of merit, each an estimate from .noise |
 | `make leeson-check` | the phase-noise bench with one extra resistor of known value on a varactor gate, whose term must appear at the predicted level |
+| `make leeson-tone` | a 20 MHz tone on a varactor gate, its FM sideband against the one that the bench's sensitivity predicts |
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at typical, in build/gmid |
+| `make layout` | draws the core into build/gds/vco_core.gds |
+| `make extract` | Magic's netlist of the core, and the simulated netlist with parallel fingers merged, in build/extracted |
+| `make layout-plot` | redraws doc/vco_core_layout.png from the GDS |
 | `make corners` | the whole sign-off run |
+| `make settle` | frequencies from the varactor gates' operating point and from their settled charge, at tt and ff_hot |
+| `make crossings` | regloop, selfbias, top, startup, tune and stress at the crossings of the specification's ranges |
+| `make mismatch` | 20 fixed-seed samples of the whole IP's frequency and swing at tt |
 | `make limits` | copies the locked limits into signoff/ |
-| `make layout`, `make extract`, `make model` | not built yet, and listed in signoff/pending |
+| `make model` | not built yet, and listed in signoff/pending |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit per block, the inductor model, the top and the estimated wire loads |
+| layout/ | the core's gdstk script, the finger merge, the plot script and the extraction configuration |
 | bench/ | ngspice decks, one per figure, and the shared source set-up (harness.spice) |
 | vco/ | the Python behind the make targets and the bench post-processing |
 | gmid/ | the gm/ID table generator |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| sweeps/ | the configuration of the runs outside CI |
 | doc/ | circuit design notes, the review table and the design failures |
 | tests/ | pytest cases, with inputs written here in tests/cases/ |
