@@ -38,8 +38,8 @@ Rband1 band1_src band1 100
 Iac tn tp dc 0 ac 1
 
 * TRANSCONDUCTANCE MEASUREMENT BY THE CORE'S PORTS
-* Large capacitors, shorted out of the way in the admittance runs, hold sp, sn and one tank at AC
-* ground while the other tank is driven. They carry no DC, so the operating point is the same in
+* Capacitors of 1 F, kept at 1 aF in the admittance runs, hold sp, sn and one tank at AC ground
+* while the other tank is driven. They carry no DC, so the operating point is the same in
 * every run, and at 1 MHz the pair's own capacitances pass nothing against its gm.
 Cgndsp sp 0 1e-18
 Cgndsn sn 0 1e-18

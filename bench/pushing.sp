@@ -10,8 +10,8 @@ Cload clk 0 50f
 Ikick xdut.xopen.tn xdut.xopen.tp pulse(0 1m 10p 10p 10p 100p 1)
 
 * SETTLED GATE CHARGE
-* The swing pulls each varactor gate's mean about 7 mV off its bias at vtune 0.7 V, which its 2 Mohm
-* returns only over microseconds, and that moves f by 3 to 4 MHz. Each supply therefore gets a
+* The swing pulls each varactor gate's mean about 6 mV off its bias at vtune 0.7 V, which its 2 Mohm
+* returns only over microseconds, and that moves f by 2.5 to 4 MHz. Each supply therefore gets a
 * first run from the operating point, and the measured runs start with every gate's charge moved
 * by its mean's error there.
 .ic v(xdut.xopen.vbpa)={ic_pa} v(xdut.xopen.vbna)={ic_na} v(xdut.xopen.vbpb)={ic_pb} v(xdut.xopen.vbnb)={ic_nb}
