@@ -8,7 +8,12 @@ C1 ?= 1p
 C2 ?= 1p
 TANK_OPTIONS := $(if $(GM),--gm $(GM)) $(if $(CV),--cv $(CV)) $(if $(F),--f $(F))
 
-.PHONY: main setup tank leeson leeson-check leeson-tone gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model
+MODEL := build/model/dibcolpittsvco.osdi
+RUN := build/signoff/dibcolpittsvco
+RECORDS := build/model/records
+RECORD_CORNERS := tt ss_cold ff_hot
+
+.PHONY: main setup tank leeson leeson-check leeson-tone gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model model-tuning model-ripple datasheet
 
 # DAILY USE
 main: setup tank leeson
@@ -47,6 +52,16 @@ extract: layout
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/vco_core.gds doc/vco_core_layout.png
 
+# MODEL
+$(MODEL): model/dibcolpittsvco.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+# fitted to the transistors at CORNER, with its parameters and its figures against them
+model: extract $(MODEL)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	@cat build/model/$(CORNER)/spec/model/$(CORNER)/command.log
+
 # SIGN-OFF
 test: setup pytest signoff
 
@@ -54,7 +69,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits files are included, not run
-signoff: extract
+signoff: extract $(MODEL)
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -88,7 +103,23 @@ crossings: extract
 mismatch: extract
 	signoff sim $(SWEEPS) top --corner tt --samples 20 -j $(JOBS) --out build/mismatch
 
-# NOT BUILT YET
-model:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2
-	@exit 1
+# RECORDS FROM THE MODEL
+# Each takes the model card that the sign-off run fitted at its corner.
+$(RUN)/report.json:
+	$(MAKE) signoff
+
+model-tuning: $(MODEL) $(RUN)/report.json
+	mkdir -p $(RECORDS)
+	for corner in $(RECORD_CORNERS); do \
+	  $(PYTHON) -m vco.model_records tuning $(RUN)/spec/model/$$corner/dibcolpittsvco_$$corner.spice \
+	    $(RECORDS)/tuning_$$corner.csv || exit 1; \
+	done
+
+model-ripple: $(MODEL) $(RUN)/report.json
+	mkdir -p $(RECORDS)
+	$(PYTHON) -m vco.model_records ripple $(RUN)/spec/model/tt/dibcolpittsvco_tt.spice $(RECORDS)/ripple_tt.csv
+
+# DATASHEET
+# tables and curves from the sign-off run, the model's records and the committed layout picture
+datasheet: model-tuning model-ripple
+	$(PYTHON) -m vco.datasheet --run $(RUN) --core-run build/signoff/vco_core --records $(RECORDS) --out doc

@@ -125,15 +125,20 @@ def fill(template, values):
     return text
 
 
+def deck_text(setting, template, values):
+    """A template under bench/, with the corner's files and the run folder filled in."""
+    text = (setting.root / "bench" / template).read_text()
+    return fill(text, {"HEADER": setting.header, "NETLIST": setting.netlist, "ROOT": setting.root,
+                       "DIR": setting.folder, **values})
+
+
 def deck(setting, template, name, vtune, values, gate_bias=None):
     extra = ""
     if setting.extra_rb and gate_bias is not None:
         extra = (f"* EXTRA BIAS RESISTOR\nRextra {DUT}.vbpa extra_src {setting.extra_rb:.6g}\n"
                  f"Vextra extra_src 0 {gate_bias:.9g}\n")
-    text = (setting.root / "bench" / "leeson" / template).read_text()
-    return fill(text, {"HEADER": setting.header, "NETLIST": setting.netlist, "ROOT": setting.root,
-                       "DIR": setting.folder, "NAME": name, "VTUNE": vtune, "CODE": setting.code,
-                       "EXTRA": extra, "TONE": "", **values})
+    return deck_text(setting, f"leeson/{template}", {"NAME": name, "VTUNE": vtune, "CODE": setting.code,
+                                                     "EXTRA": extra, "TONE": "", **values})
 
 
 def simulate(setting, name, text):

@@ -91,6 +91,23 @@ def duty_cycle(time, value, start=None, stop=None, level=None):
     return float(np.mean(high / np.diff(rising)))
 
 
+def rise_time(time, value, low, high, start=None, stop=None):
+    """Mean time from low to high over the rising edges in the window, each edge's high crossing
+    paired with the last low crossing before it."""
+    if not high > low:
+        raise MeasureError(f"the high level {high:.4g} is not above the low level {low:.4g}")
+    lows = crossings(time, value, low, "rising", start, stop)
+    highs = crossings(time, value, high, "rising", start, stop)
+    times = []
+    for top in highs:
+        before = lows[lows < top]
+        if len(before):
+            times.append(top - before[-1])
+    if not times:
+        raise MeasureError("no whole rising edge in the window")
+    return float(np.mean(times))
+
+
 def _vertex(time, value, index):
     """Extreme of the parabola through a sample and its two neighbours."""
     if index == 0 or index == len(time) - 1:
@@ -152,8 +169,11 @@ def _dbc(ratio):
     return 20 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
-def pm_sideband_dbc(time, value, modulation, start=None, stop=None, level=None, edge="rising"):
-    """Phase-modulation sideband, 20 log10(beta/2), from crossing-time deviations from an ideal clock."""
+def pm_phasor(time, value, modulation, start=None, stop=None, level=None, edge="rising"):
+    """Phase modulation at the modulation frequency, in radians, as a phasor against cos(2 pi fm t).
+
+    It comes from the crossing times' deviations from an ideal clock.
+    """
     level = _level(time, value, start, stop, level)
     times = crossings(time, value, level, edge, start, stop)
     if len(times) < 8:
@@ -165,12 +185,17 @@ def pm_sideband_dbc(time, value, modulation, start=None, stop=None, level=None, 
     if (times[-1] - times[0]) * modulation < 1:
         raise MeasureError("the window holds less than one modulation period")
 
-    # Time deviation and period in one fit, so that the ramp does not leak into the tone.
+    # Time deviation and period in one fit, so that the ramp does not leak into the tone. A late
+    # crossing is a phase lag, so the phasor takes the deviation's sign reversed.
     phase = 2 * math.pi * modulation * times
     design = np.column_stack([np.ones_like(index), index, np.cos(phase), np.sin(phase)])
     fit = np.linalg.lstsq(design, times, rcond=None)[0]
-    beta = 2 * math.pi * math.hypot(fit[2], fit[3]) / fit[1]
-    return _dbc(beta / 2)
+    return -2 * math.pi * complex(fit[2], -fit[3]) / fit[1]
+
+
+def pm_sideband_dbc(time, value, modulation, start=None, stop=None, level=None, edge="rising"):
+    """Phase-modulation sideband, 20 log10(beta/2), from crossing-time deviations from an ideal clock."""
+    return _dbc(abs(pm_phasor(time, value, modulation, start, stop, level, edge)) / 2)
 
 
 def am_sideband_dbc(time, value, modulation, start=None, stop=None, level=None):
@@ -197,6 +222,15 @@ class Sidebands:
         return "upper" if self.upper_dbc >= self.lower_dbc else "lower"
 
 
+def magnitude_spectrum(time, value, start, span, count):
+    """(frequencies, magnitudes) of the waveform resampled on count uniform points over span from start,
+    its mean removed and a Blackman-Harris window applied. Bin k is k / span."""
+    grid = start + np.arange(count) * (span / count)
+    samples = np.interp(grid, time, value)
+    magnitudes = np.abs(np.fft.rfft((samples - samples.mean()) * blackmanharris(count, sym=False)))
+    return np.arange(len(magnitudes)) / span, magnitudes
+
+
 def sidebands(time, value, modulation, start=None, stop=None, carrier=None):
     """Sidebands at f0 +/- fm of a waveform's spectrum, in dBc.
 
@@ -213,11 +247,7 @@ def sidebands(time, value, modulation, start=None, stop=None, carrier=None):
         raise MeasureError(f"the window holds {periods} modulation periods, {MIN_PERIODS} needed")
     span = periods / modulation
 
-    # UNIFORM GRID
-    count = max(len(inside), 4096)
-    grid = start + np.arange(count) * (span / count)
-    samples = np.interp(grid, time, value)
-    spectrum = np.abs(np.fft.rfft((samples - samples.mean()) * blackmanharris(count, sym=False)))
+    spectrum = magnitude_spectrum(time, value, start, span, max(len(inside), 4096))[1]
 
     # CARRIER AND SIDEBANDS
     if carrier is None:

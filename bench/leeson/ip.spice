@@ -5,11 +5,11 @@
 Xdut vdd 0 vref vtune en band0 band1 clk vreg vreg vddout dibcolpittsvco_open
 Cload clk 0 50f
 
-* SUPPLIES
+* SUPPLIES, with the same ripple on both where a deck asks for it
 * vdd feeds the regulator, and through it the tail and the core, so its power is the one the FOM counts
-Vsupply vdd_src 0 {supply}
+Vsupply vdd_src 0 dc {supply} sin({supply} {ripple} 50meg 0 0 0)
 Rsupply vdd_src vdd 0.2
-Voutsupply vddout_src 0 {supply}
+Voutsupply vddout_src 0 dc {supply} sin({supply} {ripple} 50meg 0 0 0)
 Routsupply vddout_src vddout 0.2
 
 * REFERENCE AND TUNING

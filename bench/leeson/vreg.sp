@@ -4,7 +4,7 @@
 .include @ROOT@/netlist/vco_ind.spice
 .include @ROOT@/netlist/wires.spice
 .include @ROOT@/netlist/dibcolpittsvco.spice
-.param supply={vdd} vtune_v=@VTUNE@ code=@CODE@
+.param supply={vdd} vtune_v=@VTUNE@ code=@CODE@ ripple=0
 .include @ROOT@/bench/leeson/ip.spice
 @EXTRA@
 .options sparse

@@ -108,6 +108,57 @@ configurations simulate the merged netlist, which signoff requires to match the 
 to hold at least half of Magic's capacitance. In single top runs at tt the merged netlist read 2.3650 GHz against 2.3618 GHz
 and a tank amplitude 3 percent lower than the per-finger one.
 
+## Behavioural model
+model/dibcolpittsvco.va is the model that a PLL designer simulates in place of the transistors. It
+has the IP's ports and compiles with OpenVAF (`make model`, build/model/dibcolpittsvco.osdi). Its
+equations, one section each in the source, are these.
+
+- The tank capacitance is C = C_fixed + b0 C_band0 + b1 C_band1 + C_a s(Vtune - V_a) + C_b s(Vtune - V_b),
+  where s(x) = (1 - tanh(x / w)) / 2 is each varactor section's share of its step and b0, b1 are the
+  band pins read at half the supply. The two sections stand for the gates biased from vref and
+  from vreg.
+- f0 = 1 / (2 pi sqrt(L C)) + k1 (vdd - V_fit) + k2 (vdd - V_fit)^2, with L the inductor model's
+  1.6 nH and V_fit the corner's supply. The capacitances are therefore those seen through 1.6 nH.
+- The phase is integrated on an internal node with ddt at 2 pi f0, held at zero in the operating
+  point. The tank nodes tank_i and tank_q carry twice the envelope times its cosine and sine.
+- The envelope follows en through a first-order lag of 7 ns toward A0 + a1 (Vtune - 0.7) +
+  a2 (Vtune - 0.7)^2, the tank's peak on each side.
+- clk is the filtered rail (40 ns, as the output block's rail) times a smooth step that is high
+  while cos(phase - shift) is above cos(pi D), so its duty is D and its 10 to 90 percent edge is
+  the fitted transition. The shift is 2 pi f0 d (vdd - rail), the ripple delay d.
+- vdd draws the fitted supply current.
+
+The model carries no phase noise, no load on vtune or vref, no dependence of the amplitude on vdd
+and no band-switching transient. Its start-up lag is a fixed 7 ns, not fitted, which puts 90
+percent of the amplitude 16 ns after en, as the startup bench's figure at tt does.
+
+### Fit
+The model bench (`python3 -m vco.model_bench`, in CI at every corner) runs the whole IP, with the
+extracted core, at nine tuning voltages from 0.2 to 1.2 V on the corner's band, at 1.62, 1.80 and
+1.98 V at Vtune 0.7 V, and on every other code at 0.7 V. Each point runs once from its operating
+point and then from the settled varactor gate charge, as the pushing bench does. The lock point's
+settled run goes on to 160 ns for the clock's duty, edge and the supply current, and a second run
+there carries 20 mV at 50 MHz on both supplies.
+
+- The varactor law is fitted to the band's nine frequencies. The three capacitances are solved
+  for exactly at each trial of the midpoints and width, and the search runs over those three.
+- The band capacitances come from the four codes at 0.7 V, with the varactors' share taken from
+  the law, and C_fixed is set so that the corner's own band keeps its fitted capacitance exactly.
+- Pushing is the parabola through the three supplies, and the amplitude a parabola through the
+  band's nine amplitudes.
+- The ripple delay is set so that the model's clock carries the same phase modulation at 50 MHz
+  as the transistors' clock. The clock's modulation is found with no delay term and with a first
+  guess, and the smaller delay that gives the transistors' magnitude is kept. Only the magnitude
+  is matched, so the model's sidebands may split differently between upper and lower.
+
+The bench then runs the compiled model at every transistor point, over the band in 0.05 V steps,
+at every code's band ends and with the ripple, and prints the model's own f0, Kvco, pushing,
+amplitude, duty and ripple modulation beside the transistors' ones, with every fitted parameter.
+It writes the corner's model card (a .model line) into its run folder. The row model_agreement
+compares the model's frequency at Vtune 0.7 V with the settled transistor run there. Note that
+this point is among those fitted, so the row bounds the fit's residual there and the compiled
+model's arithmetic, and f_err_worst_pct gives the largest error over every transistor point.
+
 ## Departures from the specification's circuit text
 Two departures from the specification's description of the blocks are accepted. Neither changes a
 limit.

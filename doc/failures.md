@@ -142,3 +142,18 @@ The planted coupling-capacitor typo patched the core's schematic, which the benc
 once the core was judged extracted, so function_typical no longer failed on it. The same typo is
 now caught by LVS in the core's configuration, and a band-capacitor typo in vco_tank, which stays
 schematic, is the planted fault for function_typical.
+
+## Model clock level followed vdd
+The first ripple fit set the model's delay term from the transistors' clock modulation alone
+(-51.8 dBc at tt) and the model gave -64 dBc. Its clock level then followed vdd, and with an
+84 ps edge read at a fixed threshold, 20 mV on the level moved each crossing by about 0.6 ps
+against the delay term. In the circuit the clock's level comes from the output block's filtered
+rail, so the model's level now comes from a 40 ns filter of vdd, and the delay is fitted against
+the model's own modulation with and without the term (model bench, tt, extracted core).
+
+## First fault for the model stopped the oscillator
+The first candidate for the fault that moves a figure of the model typed the band1 capacitors ten
+times too large. At codes 2 and 3 the switched branch then loaded the tank so much that it did not
+oscillate, so the model bench failed rather than printing a figure, and a crash does not count as
+a catch. The fault now drops a digit from the band1 capacitors' side (6.4 um for 16.4 um), which
+keeps every code running and puts code 2 above code 1.
