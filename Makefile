@@ -12,6 +12,7 @@ MODEL := build/model/dibcolpittsvco.osdi
 RUN := build/signoff/dibcolpittsvco
 RECORDS := build/model/records
 RECORD_CORNERS := tt ss_cold ff_hot
+RUN_NAME ?= sign-off run of commit $(shell git rev-parse --short HEAD)
 
 .PHONY: main setup tank leeson leeson-check leeson-tone gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model model-tuning model-ripple datasheet
 
@@ -122,4 +123,5 @@ model-ripple: $(MODEL) $(RUN)/report.json
 # DATASHEET
 # tables and curves from the sign-off run, the model's records and the committed layout picture
 datasheet: model-tuning model-ripple
-	$(PYTHON) -m vco.datasheet --run $(RUN) --core-run build/signoff/vco_core --records $(RECORDS) --out doc
+	$(PYTHON) -m vco.datasheet --run $(RUN) --core-run build/signoff/vco_core --records $(RECORDS) --out doc \
+	  --run-name "$(RUN_NAME)"

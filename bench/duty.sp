@@ -63,5 +63,14 @@ if measured = 2
   echo "duty_vdd_pct = $&duty_vdd_pct"
   echo "duty_pct = $&duty_pct"
 end
+
+* WAVEFORM
+* the first 2 ns of the window, for the datasheet
+let cut-tstart = 150n
+let cut-tstop = 152n
+cutout
+set wr_singlescale
+set wr_vecnames
+wrdata clock.txt v(clk)
 .endc
 .end

@@ -106,5 +106,14 @@ if ugf[0] gt 0 and ugf[1] gt 0
 else
   echo "error: loop gain never crosses unity"
 end
+
+* LOOP GAIN, for the datasheet
+let on_db = db(t_on)
+let on_deg = 180/pi*cph(t_on)
+let off_db = db(t_off)
+let off_deg = 180/pi*cph(t_off)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt on_db on_deg off_db off_deg
 .endc
 .end

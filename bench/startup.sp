@@ -11,7 +11,7 @@ Inoise xdut.xopen.tp xdut.xopen.tn dc 0 trrandom(2 10p 0 2u 0)
 
 .control
 set num_threads=1
-save v(xdut.xopen.tp) v(xdut.xopen.tn) v(en)
+save v(xdut.xopen.tp) v(xdut.xopen.tn) v(en) v(clk)
 tran 5p 600n 0 5p
 let tank = v(xdut.xopen.tp) - v(xdut.xopen.tn)
 
@@ -29,5 +29,14 @@ if flat_pct < 1
     echo "t90_ns = $&t90_ns"
   end
 end
+
+* WAVEFORMS
+* Only the datasheet's window, 15 to 55 ns, is written, because the whole run would take about 16 MB.
+let cut-tstart = 15n
+let cut-tstop = 55n
+cutout
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt tank v(clk)
 .endc
 .end

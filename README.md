@@ -95,7 +95,8 @@ that must move a figure of the model.
 ## Use
 
 The project needs the sign-off command `signoff` (installed on the design machines and in CI),
-ngspice with the SKY130 kit under $PDK_ROOT, GNU make and Python 3.11 with numpy, scipy and pytest.
+ngspice with the SKY130 kit under $PDK_ROOT, OpenVAF, GNU make and Python 3.11 with numpy, scipy and
+pytest (matplotlib for the datasheet only).
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending.
 
@@ -123,13 +124,17 @@ Other targets:
 | `make crossings` | regloop, selfbias, top, startup, tune and stress at the crossings of the specification's ranges |
 | `make mismatch` | 20 fixed-seed samples of the whole IP's frequency and swing at tt |
 | `make limits` | copies the locked limits into signoff/ |
-| `make model` | not built yet, and listed in signoff/pending |
+| `make model CORNER=tt` | compiles the Verilog-A model with OpenVAF, fits it to the transistors at the corner and prints its parameters and its figures beside the transistors' ones |
+| `make model-tuning` | the model's tuning curve of every band with its Kvco, in 0.05 V steps, at tt, ss_cold and ff_hot, from the sign-off run's fitted cards, in build/model/records |
+| `make model-ripple` | a 2 us record of the model's clock with 20 mV at 50 MHz on vdd, and its spectrum, at tt |
+| `make datasheet` | doc/datasheet.md and its plots from the sign-off run and the model's records |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one hand-written subcircuit per block, the inductor model, the top and the estimated wire loads |
+| model/ | the Verilog-A model of the whole IP |
 | layout/ | the core's gdstk script, the finger merge, the plot script and the extraction configuration |
 | bench/ | ngspice decks, one per figure, and the shared source set-up (harness.spice) |
 | vco/ | the Python behind the make targets and the bench post-processing |
