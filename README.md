@@ -23,6 +23,13 @@ supply nor the regulated rail reaches them at the offsets that matter.
  vtune ─────────────────────────────────── varactor sources and drains
 ```
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, operating conditions,
+electrical characteristics over the corners, the main curves, the layout, and how to instantiate
+the IP and its Verilog-A model. The model (model/dibcolpittsvco.va, compiled with OpenVAF) carries
+the frequency of every band against Vtune and vdd, the tank amplitude and the clock's duty, edge
+and supply-ripple delay. The model bench fits it to the transistors at each corner and writes the
+corner's model card, and the design notes give its equations and fit.
+
 ## Ports
 
 | Port | Direction | Level |
@@ -36,16 +43,17 @@ supply nor the regulated rail reaches them at the offsets that matter.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit aac45d0, with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a55a35e, with an
 empty HOME, on 2026-12-22 (`signoff run` on both configurations in signoff/). The core was drawn,
 extracted by Magic and simulated with its parallel fingers merged, and the other four blocks ran
 on their schematics with estimated wire loads. Worst is the worst value over the corners tt (tt,
 1.8 V, 27 C, code 1), ss_cold (ss, 1.62 V, 0 C, high R and C, code 1) and ff_hot (ff, 1.98 V,
 100 C, low R and C, code 0). Phase-noise figures are estimates from .noise. signoff's status
 column reads "met on the schematic" for every row of dibcolpittsvco, and its notes name vco_reg,
-vco_tail, vco_tank and vco_out as simulated from their SPICE netlists. The run ended SIGNOFF OPEN
-for dibcolpittsvco, with model_agreement the only open row, and SIGNOFF PASS for vco_core. The
-whole of `.ci/run` took 12 min 53 s on 8 cores (79 CPU minutes).
+vco_tail, vco_tank and vco_out as simulated from their SPICE netlists. The run ended SIGNOFF PASS
+for both dibcolpittsvco and vco_core, with nothing pending. The whole of `.ci/run` took 18 min
+25 s on 8 cores. The transistor figures equal those of the previous CI run (commit aac45d0), because
+the circuits did not change.
 
 | Row | Figure | Limit | Worst (where) | Status | View |
 |---|---|---|---|---|---|
@@ -64,7 +72,7 @@ whole of `.ci/run` took 12 min 53 s on 8 cores (79 CPU minutes).
 | regulator_phase_margin | regloop.pm_deg | at least 45 deg | 68.6 deg (ff_hot) | met | core extracted |
 | regulator_gain_margin | regloop.gm_db | at least 10 dB | 19.4 dB (ff_hot) | met | core extracted |
 | converter_startup | selfbias.i_ratio | 0.9 to 1.1 | 1.000 | met | schematic (vco_out alone) |
-| model_agreement | model.f_err_pct | at most 1 % | not measured | pending: the model is not built yet | none |
+| model_agreement | model.f_err_pct | at most 1 % | 0.0072 % (ss_cold) | met | model against core extracted |
 
 The project adds rows of its own:
 
@@ -74,13 +82,20 @@ The project adds rows of its own:
 | vreg_sensitivity | leeson.k_vreg_worst_mhz_per_v | at most 100 MHz/V | 46.3 MHz/V (tt) | met | core extracted |
 | rb_term_check | leeson_rb.extra_rb_error_vt07_db | at most 1 dB, tt | 0.000005 dB | met | core extracted |
 | tone_fm_check | leeson_tone.tone_error_db | at most 1 dB, tt | 0.44 dB | met | core extracted |
+| band_order | model.band_step_min_pct | at least 1 % | 2.69 % (ff_hot) | met | model |
 | core_gneg_margin (vco_core) | core.gneg_margin | at least 1.3 | 1.319 (ff_hot) | met | core extracted |
 
 The core has zero DRC errors in KLayout's deck and Magic's full rules and matches its schematic in
-LVS, in 268 x 73 um (19,513 um2). The planted faults were each caught: band_cap_typo (a band
-capacitor typed ten times too wide) by function_typical, coupling_cap_typo (the core's coupling
-capacitors typed 4 um wide in the schematic) by LVS, and missing_c2_via3 (a via row left out of the
-layout) by LVS. The open items are in signoff/pending.
+LVS, in 268 x 73 um (19,513 um2). The planted faults were each caught: band_cap_typo (a band0
+capacitor typed ten times too wide) by function_typical, band1_cap_typo (a band1 capacitor's side
+typed 6.4 um for 16.4 um, seen only on codes that no corner runs) by band_order through the model,
+coupling_cap_typo (the core's coupling capacitors typed 4 um wide in the schematic) by LVS, and
+missing_c2_via3 (a via row left out of the layout) by LVS. signoff/pending is empty.
+
+The model_agreement point, Vtune 0.7 V on the corner's band, is one of the points that the model
+is fitted to, so the row bounds the fit's residual there and the compiled model's arithmetic. Over
+every fitted point the largest error is 0.21 % (tt, code 3), and the model's band ends lie within
+0.6 % of the tune bench's at every code and corner (doc/design.md).
 
 ![The core's layout](doc/vco_core_layout.png)
 
@@ -88,9 +103,8 @@ Runs outside CI are recorded in the design notes: the crossings of the specifica
 doc/crossings.md, and the settled varactor gates and 20 mismatch samples of the whole IP's
 frequency and swing in doc/design.md.
 
-The IP has no clocked logic. en and band[1:0] are static CMOS inputs, so there is no logic bench
-and no logic fault. Not built yet: the Verilog-A model, its agreement row and the circuit fault
-that must move a figure of the model.
+The IP has no clocked logic, and none is asked for before the PLL exists. en and band[1:0] are
+static CMOS inputs, so there is no logic bench, no logic flow and no logic fault.
 
 ## Use
 

@@ -159,6 +159,29 @@ compares the model's frequency at Vtune 0.7 V with the settled transistor run th
 this point is among those fitted, so the row bounds the fit's residual there and the compiled
 model's arithmetic, and f_err_worst_pct gives the largest error over every transistor point.
 
+### Figures of the fit
+These come from the CI run of commit a55a35e (whole IP, core extracted with merged fingers, the
+other blocks on their schematics), from the model bench at each corner on its own band.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| transistors' f at Vtune 0.7 V, settled (GHz) | 2.36172 | 2.38568 | 2.34229 |
+| model's f there (GHz) | 2.36168 | 2.38550 | 2.34218 |
+| f_err_pct, the row model_agreement (%) | 0.0016 | 0.0072 | 0.0050 |
+| largest error over every transistor point (%) | 0.21, code 3 | 0.12, code 3 | 0.09, code 2 |
+| model's Kvco at 0.7 V, and its peak (MHz/V) | 744, 745 | 865, 881 | 604, 637 |
+| model's pushing over 1.62 to 1.98 V (MHz) | 0.21 | 0.10 | 0.22 |
+| clock PM at 50 MHz, transistors' clock and tank (dBc) | -51.8, -63.3 | -46.1, -66.4 | -54.9, -66.9 |
+| smallest step between codes, the row band_order (%) | 3.46 | 4.23 | 2.69 |
+
+The other codes are fitted from one point each, so we compare the model's band ends with the tune
+bench's eight transistor frequencies from the same run. The largest differences are 0.59 percent
+at tt (code 0 at 1.2 V), 0.42 percent at ss_cold (code 0 at 1.2 V) and 0.50 percent at ff_hot
+(code 3 at 1.2 V). The corner's own band agrees within 0.01 percent at both ends at every
+corner. The transistors' clock
+carries about 10 dB more phase modulation from the ripple than the tank does at every corner, so
+the output block's followers, not the tank's pushing, set the clock's supply spur.
+
 ## Departures from the specification's circuit text
 Two departures from the specification's description of the blocks are accepted. Neither changes a
 limit.
