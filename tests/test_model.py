@@ -1,3 +1,4 @@
+import csv
 import math
 import shutil
 import subprocess
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vco import measure, model_bench, model_fit
+from vco import measure, model_bench, model_fit, model_records
 from vco.leeson_bench import BenchError, Setting
 from vco.model_bench import Point
 from vco.model_fit import FitError, Tuning
@@ -233,13 +234,22 @@ def compiled(tmp_path_factory):
     return folder
 
 
+CARD = model_fit.Parameters(
+    fixed_capacitance=2.1e-12, band0_capacitance=0.27e-12, band1_capacitance=0.54e-12,
+    varactor_a_capacitance=0.78e-12, varactor_a_midpoint=0.62, varactor_b_capacitance=0.24e-12,
+    varactor_b_midpoint=0.84, varactor_width=0.24, fit_supply=1.8, pushing_slope=2e6, pushing_curvature=0.0,
+    supply_current=4.5e-3, amplitude=0.34, amplitude_vtune=0.7, amplitude_slope=0.0, amplitude_curvature=0.0,
+    duty=0.47, clock_transition=30e-12, ripple_delay=0.0)
+
+
+def card_frequency(point):
+    capacitance = (2.1e-12 + 0.27e-12 * (point.code & 1) + 0.54e-12 * (point.code >> 1)
+                   + 0.78e-12 * model_fit.step(point.vtune, 0.62, 0.24) + 0.24e-12 * model_fit.step(point.vtune, 0.84, 0.24))
+    return model_fit.frequency_of(capacitance) + 2e6 * (point.supply - 1.8)
+
+
 def test_model_oscillates_at_its_equation(compiled, tmp_path):
-    parameters = model_fit.Parameters(
-        fixed_capacitance=2.1e-12, band0_capacitance=0.27e-12, band1_capacitance=0.54e-12,
-        varactor_a_capacitance=0.78e-12, varactor_a_midpoint=0.62, varactor_b_capacitance=0.24e-12,
-        varactor_b_midpoint=0.84, varactor_width=0.24, fit_supply=1.8, pushing_slope=2e6, pushing_curvature=0.0,
-        supply_current=4.5e-3, amplitude=0.34, amplitude_vtune=0.7, amplitude_slope=0.0, amplitude_curvature=0.0,
-        duty=0.47, clock_transition=30e-12, ripple_delay=0.0)
+    parameters = CARD
     points = [Point(0.7, 1.8, 1), Point(0.7, 1.98, 1), Point(0.2, 1.8, 2)]
     deck = model_bench.model_deck(parameters.card("vco"), "vco", points, tmp_path / "model_runs.txt", 20e-9)
     deck = deck.replace(".control\n", f".control\npre_osdi {compiled / 'model.osdi'}\n", 1)
@@ -249,11 +259,38 @@ def test_model_oscillates_at_its_equation(compiled, tmp_path):
     table = model_bench.read_wave(setting(tmp_path), "model_runs")
 
     for index, point in enumerate(points):
-        capacitance = (2.1e-12 + 0.27e-12 * (point.code & 1) + 0.54e-12 * (point.code >> 1)
-                       + 0.78e-12 * model_fit.step(point.vtune, 0.62, 0.24) + 0.24e-12 * model_fit.step(point.vtune, 0.84, 0.24))
-        expected = model_fit.frequency_of(capacitance) + 2e6 * (point.supply - 1.8)
+        expected = card_frequency(point)
         found = measure.frequency(table.scale, table.column(f"v(clk{index})"), 20, 1e-9, 20e-9, point.supply / 2)
         assert found == pytest.approx(expected, rel=2e-5)
     clk = table.column("v(clk0)")
     assert measure.duty_cycle(table.scale, clk, 1e-9, 20e-9, 0.9) == pytest.approx(0.47, abs=2e-3)
     assert table.column("v(nvco0#envelope)")[-1] == pytest.approx(0.34, rel=1e-6)
+
+
+# RECORDS
+def test_tuning_record_follows_the_equation(compiled, tmp_path):
+    card = tmp_path / "vco_tt.spice"
+    card.write_text(CARD.card("vco_tt"))
+    output = tmp_path / "tuning_tt.csv"
+    model_records.tuning(card, compiled / "model.osdi", tmp_path / "run", output)
+    rows = list(csv.DictReader(output.open()))
+    assert len(rows) == 4 * len(model_bench.SWEEP)
+    for row in rows:
+        point = Point(float(row["vtune_v"]), 1.8, int(row["code"]))
+        assert float(row["f_ghz"]) * 1e9 == pytest.approx(card_frequency(point), rel=2e-5)
+    # Kvco is the slope of the same curve, so it is positive and peaks between the two midpoints
+    slopes = [(float(row["vtune_v"]), float(row["kvco_mhz_per_v"])) for row in rows if row["code"] == "1"]
+    assert all(slope > 0 for _, slope in slopes)
+    assert 0.6 <= max(slopes, key=lambda pair: pair[1])[0] <= 0.85
+
+
+def test_record_of_a_missing_card_fails(tmp_path):
+    with pytest.raises(model_records.RecordError, match="cannot be read"):
+        model_records.read_card(tmp_path / "dibcolpittsvco_tt.spice")
+
+
+def test_record_of_a_garbled_card_fails(tmp_path):
+    card = tmp_path / "dibcolpittsvco_tt.spice"
+    card.write_text(".model dibcolpittsvco_tt bsim4 fixed_capacitance=2e-12\n")
+    with pytest.raises(model_records.RecordError, match="not a dibcolpittsvco model card"):
+        model_records.read_card(card)

@@ -142,20 +142,25 @@ def deck(setting, template, name, vtune, values, gate_bias=None):
 
 
 def simulate(setting, name, text):
-    path = setting.folder / f"{name}.sp"
+    return run_ngspice(setting.folder, name, text)
+
+
+def run_ngspice(folder, name, text, environment=None):
+    """Run a deck in its folder and return its log, or stop on any error in it or an early end."""
+    path = folder / f"{name}.sp"
     path.write_text(text)
-    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    environment = dict(environment or os.environ, OPENBLAS_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.folder, env=environment,
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=environment,
                               capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"ngspice could not start: {error}") from None
     log = done.stdout + done.stderr
-    (setting.folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(log)
     found = FAILURE.search(log)
     if done.returncode != 0 or found or "@@ done 1" not in log:
         why = found[0].strip() if found else f"exit code {done.returncode}, or it stopped early"
-        raise BenchError(f"ngspice failed on {name}: {why}; see {setting.folder / name}.log")
+        raise BenchError(f"ngspice failed on {name}: {why}; see {folder / name}.log")
     return log
 
 

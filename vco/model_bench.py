@@ -6,6 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from vco import measure, model_fit
+from vco.ripple_post import RIPPLE_HZ
 from vco.leeson_bench import (DUT, GATES, BenchError, deck_text, mean_over, read_wave, run_all, setting_from,
                               simulate, window)
 from vco.wrdata import DataError
@@ -23,7 +24,6 @@ CLOCK_START = 150e-9
 CLOCK_STOP = 160e-9
 # 20 mV at 50 MHz on both supplies, its clock and tank read over five ripple periods
 RIPPLE = 0.02
-RIPPLE_HZ = 50e6
 RIPPLE_START = 30e-9
 RIPPLE_STOP = 130e-9
 
@@ -99,7 +99,7 @@ def settled_conditions(run):
 
 def read_run(setting, name, supply=None):
     table = read_wave(setting, name)
-    found = window(table, SETTLE, SETTLE + (STOP - SETTLE), averaged=GATES)
+    found = window(table, SETTLE, STOP, averaged=GATES)
     op = {node: float(table.column(node)[0]) for node in (*GATES, "vba", "vbb")}
     clock = None
     if supply is not None:

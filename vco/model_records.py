@@ -2,20 +2,16 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from vco import measure
-from vco.leeson_bench import FAILURE, BenchError
-from vco.model_bench import CODES, LOAD, RIPPLE, RIPPLE_HZ, Point, model_deck, model_frequencies
+from vco.leeson_bench import BenchError, run_ngspice
+from vco.model_bench import (CODES, LOAD, MODEL_START, MODEL_STOP, RIPPLE, RIPPLE_HZ, SWEEP, Point, model_deck,
+                             model_frequencies)
 from vco.wrdata import DataError, read_table
-
-SWEEP = np.round(np.arange(0.2, 1.2001, 0.05), 3)
-TUNING_STOP = 20e-9
-TUNING_START = 1e-9
 
 # 2 us of clock with 20 mV at 50 MHz on vdd, so the spectrum resolves 0.5 MHz and holds 100 ripple periods
 RIPPLE_RECORD_START = 0.2e-6
@@ -45,19 +41,10 @@ def run_deck(folder, name, text, osdi):
     """Run a model deck in its own folder, with a start-up file that loads the compiled model."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\nosdi '{Path(osdi).resolve()}'\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    found = FAILURE.search(log)
-    if done.returncode != 0 or found or "@@ done 1" not in log:
-        why = found[0].strip() if found else f"exit code {done.returncode}, or it stopped early"
-        raise RecordError(f"ngspice failed on {name}: {why}; see {folder / name}.log")
     try:
+        run_ngspice(folder, name, text, dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
         return read_table(folder / f"{name}.txt", strict=False)
-    except DataError as error:
+    except (BenchError, DataError) as error:
         raise RecordError(str(error)) from None
 
 
@@ -66,9 +53,9 @@ def run_deck(folder, name, text, osdi):
 def tuning(card_path, osdi, folder, output):
     card, name, supply = read_card(card_path)
     points = [Point(float(vtune), supply, code) for code in CODES for vtune in SWEEP]
-    table = run_deck(folder, "tuning", model_deck(card, name, points, folder / "tuning.txt", TUNING_STOP), osdi)
+    table = run_deck(folder, "tuning", model_deck(card, name, points, folder / "tuning.txt", MODEL_STOP), osdi)
     try:
-        frequencies = model_frequencies(table, points, TUNING_START, TUNING_STOP)
+        frequencies = model_frequencies(table, points, MODEL_START, MODEL_STOP)
     except BenchError as error:
         raise RecordError(str(error)) from None
     rows = []
