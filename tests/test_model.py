@@ -212,6 +212,16 @@ def test_model_run_that_fails_stops_the_bench(tmp_path, fake_ngspice):
         model_bench.model_stage(setting(tmp_path), parameters, runs, 1, 1.8, 0.005)
 
 
+def test_parameters_print_in_their_units():
+    printed = model_bench.parameter_figures(CARD)
+    assert printed["fixed_capacitance_pf"] == pytest.approx(2.1)
+    assert printed["pushing_slope_mhz_per_v"] == pytest.approx(2.0)
+    assert printed["duty_pct"] == pytest.approx(47.0)
+    assert printed["varactor_width_v"] == pytest.approx(0.24)
+    assert printed["ripple_delay_ps_per_v"] == 0.0
+    assert len(printed) == len(model_fit.Parameters.__dataclass_fields__)
+
+
 def test_card_names_every_parameter():
     parameters = model_fit.Parameters(**{name: 1.0 for name in model_fit.Parameters.__dataclass_fields__})
     card = parameters.card("dibcolpittsvco_tt")

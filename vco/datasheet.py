@@ -34,8 +34,8 @@ MODEL_FIGURES = [
     ("Kvco", "kvco_mhz_per_v", None, "MHz/V"),
     ("peak Kvco over the band", "kvco_peak_mhz_per_v", None, "MHz/V"),
     ("pushing, vdd over its range", "pushing_mhz", None, "MHz"),
-    ("tank amplitude, each side", "amplitude_v", "transistor_amplitude_v", "V"),
-    ("clock duty", "duty_pct", "transistor_duty_pct", "%"),
+    ("tank amplitude, each side", "tank_amplitude_v", "transistor_tank_amplitude_v", "V"),
+    ("clock duty", "clock_duty_pct", "transistor_clock_duty_pct", "%"),
 ]
 
 # phase-noise terms of the leeson bench

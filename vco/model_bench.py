@@ -293,10 +293,10 @@ def figures_of(parameters, runs, modelled, duty, amplitude, code, supply, settle
                "kvco_peak_mhz_per_v": float(np.max(slopes)) / 1e6,
                "kvco_peak_at_v": float(SWEEP[int(np.argmax(slopes))] + KVCO_STEP / 2),
                "pushing_mhz": (max(pushed) - min(pushed)) / 1e6,
-               "amplitude_v": amplitude,
-               "transistor_amplitude_v": runs[lock].amplitude,
-               "duty_pct": 100 * duty,
-               "transistor_duty_pct": 100 * runs[lock].clock["duty"],
+               "tank_amplitude_v": amplitude,
+               "transistor_tank_amplitude_v": runs[lock].amplitude,
+               "clock_duty_pct": 100 * duty,
+               "transistor_clock_duty_pct": 100 * runs[lock].clock["duty"],
                "band_overlap_mhz": overlap / 1e6,
                "band_overlap_code": overlap_code,
                "band_step_min_pct": step,
@@ -309,12 +309,21 @@ def figures_of(parameters, runs, modelled, duty, amplitude, code, supply, settle
         figures[f"f_lo_code{other}_ghz"] = ends[other][0] / 1e9
         figures[f"f_hi_code{other}_ghz"] = ends[other][1] / 1e9
 
-    # PARAMETERS, in the units that read best
+    printed = parameter_figures(parameters)
+    clash = sorted(set(printed) & set(figures))
+    if clash:
+        raise BenchError(f"parameters would overwrite the figures {', '.join(clash)}")
+    return figures | printed
+
+
+def parameter_figures(parameters):
+    """Each parameter under its name and the unit that reads best."""
+    printed = {}
     for name, value in vars(parameters).items():
         factor, unit = next(((factor, unit) for ending, (factor, unit) in UNITS.items() if name.endswith(ending)),
                             (1, "v"))
-        figures[f"{name}_{unit}"] = value * factor
-    return figures
+        printed[f"{name}_{unit}"] = value * factor
+    return printed
 
 
 def run(setting, supply):
