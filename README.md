@@ -43,7 +43,7 @@ corner's model card, and the design notes give its equations and fit.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a55a35e, with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 483fdcd, with an
 empty HOME, on 2026-12-22 (`signoff run` on both configurations in signoff/). The core was drawn,
 extracted by Magic and simulated with its parallel fingers merged, and the other four blocks ran
 on their schematics with estimated wire loads. Worst is the worst value over the corners tt (tt,
@@ -51,9 +51,9 @@ on their schematics with estimated wire loads. Worst is the worst value over the
 100 C, low R and C, code 0). Phase-noise figures are estimates from .noise. signoff's status
 column reads "met on the schematic" for every row of dibcolpittsvco, and its notes name vco_reg,
 vco_tail, vco_tank and vco_out as simulated from their SPICE netlists. The run ended SIGNOFF PASS
-for both dibcolpittsvco and vco_core, with nothing pending. The whole of `.ci/run` took 18 min
-25 s on 8 cores. The transistor figures equal those of the previous CI run (commit aac45d0), because
-the circuits did not change.
+for both dibcolpittsvco and vco_core, with nothing pending. The whole of `.ci/run` took 16 min
+29 s on 8 cores. The transistor figures equal those of the CI run of commit aac45d0, because the
+circuits did not change.
 
 | Row | Figure | Limit | Worst (where) | Status | View |
 |---|---|---|---|---|---|

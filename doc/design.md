@@ -160,7 +160,7 @@ this point is among those fitted, so the row bounds the fit's residual there and
 model's arithmetic, and f_err_worst_pct gives the largest error over every transistor point.
 
 ### Figures of the fit
-These come from the CI run of commit a55a35e (whole IP, core extracted with merged fingers, the
+These come from the CI run of commit 483fdcd (whole IP, core extracted with merged fingers, the
 other blocks on their schematics), from the model bench at each corner on its own band.
 
 | Figure | tt | ss_cold | ff_hot |

@@ -157,3 +157,10 @@ times too large. At codes 2 and 3 the switched branch then loaded the tank so mu
 oscillate, so the model bench failed rather than printing a figure, and a crash does not count as
 a catch. The fault now drops a digit from the band1 capacitors' side (6.4 um for 16.4 um), which
 keeps every code running and puts code 2 above code 1.
+
+## Model's measured amplitude and duty overwritten by its parameters
+The model bench printed the model's measured tank amplitude and clock duty as amplitude_v and
+duty_pct, and then every fitted parameter under its own name and unit, among them amplitude_v and
+duty_pct again. The parameters replaced the measured figures, so the model's own amplitude and
+duty were never printed, and no row reads either. The measured figures are now tank_amplitude_v
+and clock_duty_pct, and the bench stops if a parameter's printed name would replace a figure.
