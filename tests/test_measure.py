@@ -230,3 +230,16 @@ def test_garbled_arrays_fail():
         measure.frequency(time, value, 2)
     with pytest.raises(MeasureError, match="equal"):
         measure.duty_cycle(time[:-1], value)
+
+
+def test_carrier_spectrum_reads_the_sidebands_at_their_offsets():
+    time = np.linspace(0, 400e-9, 800001)
+    beta = 0.02
+    value = np.sin(2 * np.pi * 2.4e9 * time + beta * np.cos(2 * np.pi * 50e6 * time))
+    found, offsets, levels = measure.carrier_spectrum(time, value, 50e6, 100e-9, 400e-9, 200e6)
+    assert found.carrier_hz == pytest.approx(2.4e9)
+    assert offsets.min() == pytest.approx(-200e6) and offsets.max() == pytest.approx(200e6)
+    assert levels[np.argmin(np.abs(offsets))] == pytest.approx(0.0)
+    for side, level in ((50e6, found.upper_dbc), (-50e6, found.lower_dbc)):
+        assert levels[np.argmin(np.abs(offsets - side))] == pytest.approx(level)
+        assert level == pytest.approx(20 * np.log10(beta / 2), abs=0.1)

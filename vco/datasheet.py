@@ -345,30 +345,23 @@ def model_table(run, corners, views):
 
 
 def read_card(path):
-    text = read_text(path, "the model bench of signoff run")
-    found = re.search(r"^\s*\.model\s+(\S+)\s+(\S+)\s+(.*)$", re.sub(r"\n\+", " ", text), re.MULTILINE | re.IGNORECASE)
-    if not found:
-        raise DatasheetError(f"{path}: no .model line")
-    parameters = {}
-    for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", found[3]):
-        try:
-            parameters[name] = parse_value(value)
-        except ValueError:
-            raise DatasheetError(f"{path}: {name}={value} is not a number") from None
-    if not parameters:
-        raise DatasheetError(f"{path}: the .model line sets no parameter")
-    return found[1], found[2], parameters
+    if not Path(path).is_file():
+        raise DatasheetError(f"{path}: missing; it is written by the model bench of signoff run")
+    try:
+        return model_fit.read_card(path)
+    except model_fit.CardError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def model_parameters(cards, corners):
-    names = list(dict.fromkeys(name for corner in corners for name in cards[corner][2]))
+    names = list(dict.fromkeys(name for corner in corners for name in cards[corner][1]))
     rows = []
     for name in names:
         factor, unit = next(((factor, unit) for ending, (factor, unit) in UNITS.items() if name.endswith(ending)),
                             (1, "v"))
         cells = []
         for corner in corners:
-            value = cards[corner][2].get(name)
+            value = cards[corner][1].get(name)
             cells.append("" if value is None else number(value * factor))
         rows.append([name] + cells + [UNIT_NAMES.get(unit, unit)])
     return table(["Parameter"] + list(corners) + ["Unit"], rows)
@@ -566,23 +559,18 @@ def ripple_plot(plots, run, records, view):
     ripple = parse_value(setting[1])
     stop = ripple_post.START + ripple_post.PERIODS / ripple_post.RIPPLE_HZ
     try:
-        found = measure.sidebands(time, clock, ripple_post.RIPPLE_HZ, ripple_post.START, stop)
-        span = stop - ripple_post.START
-        inside = int(np.count_nonzero((time >= ripple_post.START) & (time <= stop)))
-        frequencies, magnitudes = measure.magnitude_spectrum(time, clock, ripple_post.START, span, max(inside, 4096))
+        found, offsets, levels = measure.carrier_spectrum(time, clock, ripple_post.RIPPLE_HZ, ripple_post.START, stop,
+                                                          SPECTRUM_SPAN_MHZ * 1e6)
     except measure.MeasureError as error:
         raise DatasheetError(f"{folder / 'clk.txt'}: {error}") from None
-    carrier = int(round(found.carrier_hz * span))
-    offsets = (frequencies - frequencies[carrier]) / 1e6
-    near = np.abs(offsets) <= SPECTRUM_SPAN_MHZ
-    with np.errstate(divide="ignore"):
-        levels = 20 * np.log10(magnitudes[near] / magnitudes[carrier])
+    span = stop - ripple_post.START
+    offsets = offsets / 1e6
     model = read_csv(records / "ripple_tt.csv", RIPPLE_FIELDS, "make model-ripple")
 
     figure, axis = plots.pyplot.subplots(figsize=(8, 3.4))
     axis.plot(model[:, 0], model[:, 1], linewidth=0.8, color="C1",
               label=f"model, {(model[1, 0] - model[0, 0]) * 1e3:.0f} kHz bins")
-    axis.plot(offsets[near], levels, ".-", linewidth=1, color="C0", markersize=3,
+    axis.plot(offsets, levels, ".-", linewidth=1, color="C0", markersize=3,
               label=f"transistors ({view}), {1 / span / 1e6:.2f} MHz bins")
     side = ripple_post.RIPPLE_HZ / 1e6
     for offset in (-side, side):
@@ -820,7 +808,7 @@ def use_section(run, load):
              for corner in corners}
     model_source = ROOT / "model" / f"{name}.va"
     defaults = [parameter for parameter in va_parameters(model_source)
-                if not any(parameter in card[2] for card in cards.values())]
+                if not any(parameter in card[1] for card in cards.values())]
     osdi = config.get("spice", {}).get("osdi", [])
     if len(osdi) != 1:
         raise DatasheetError(f"signoff/{name}.toml lists {len(osdi)} compiled models, where one is expected")

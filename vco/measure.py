@@ -238,6 +238,21 @@ def sidebands(time, value, modulation, start=None, stop=None, carrier=None):
     number of bins from the carrier and scallop as it does. carrier, if given, is where to look
     for the carrier peak; otherwise the largest line above two modulation frequencies is taken.
     """
+    return _carrier_spectrum(time, value, modulation, start, stop, carrier)[0]
+
+
+def carrier_spectrum(time, value, modulation, start, stop, reach):
+    """(sidebands, offsets from the carrier in Hz, levels in dBc) of the bins within reach of the carrier."""
+    found, span, spectrum, peak = _carrier_spectrum(time, value, modulation, start, stop)
+    offsets = (np.arange(len(spectrum)) - peak) / span
+    near = np.abs(offsets) <= reach
+    with np.errstate(divide="ignore"):
+        levels = 20 * np.log10(spectrum[near] / spectrum[peak])
+    return found, offsets[near], levels
+
+
+def _carrier_spectrum(time, value, modulation, start=None, stop=None, carrier=None):
+    """(sidebands, span, magnitudes, carrier bin) of the spectrum that sidebands() reads."""
     inside = window_of(time, value, start, stop)[0]
     time, value = window_of(time, value)
     start = time[0] if start is None else start
@@ -262,7 +277,7 @@ def sidebands(time, value, modulation, start=None, stop=None, carrier=None):
         raise MeasureError("fewer than 8 samples a carrier period, so the carrier found may be an alias")
     upper = _dbc(spectrum[peak + periods] / spectrum[peak])
     lower = _dbc(spectrum[peak - periods] / spectrum[peak])
-    return Sidebands(peak / span, upper, lower)
+    return Sidebands(peak / span, upper, lower), span, spectrum, peak
 
 
 def worst_of(values, *, larger_is_worse):

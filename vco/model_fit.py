@@ -1,8 +1,12 @@
 import math
+import re
 from dataclasses import dataclass, fields
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares, nnls
+
+from vco.units import parse_value
 
 INDUCTANCE = 1.6e-9     # the inductor model's value, so every fitted capacitance is seen through it
 LOCK_VTUNE = 0.7
@@ -15,6 +19,10 @@ WIDTH_SPAN = (0.02, 1.0)
 
 
 class FitError(ValueError):
+    pass
+
+
+class CardError(ValueError):
     pass
 
 
@@ -45,6 +53,27 @@ class Parameters:
     def card(self, name):
         values = " ".join(f"{field.name}={getattr(self, field.name):.9g}" for field in fields(self))
         return f".model {name} dibcolpittsvco {values}\n"
+
+
+def read_card(path):
+    """(model name, {parameter: value}) of a dibcolpittsvco model card, values in SI units."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CardError(f"{path}: cannot be read ({error})") from None
+    found = re.search(r"^\s*\.model\s+(\S+)\s+dibcolpittsvco\s+(.*)$", re.sub(r"\n\+", " ", text),
+                      re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise CardError(f"{path}: not a dibcolpittsvco model card")
+    parameters = {}
+    for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", found[2]):
+        try:
+            parameters[name] = parse_value(value)
+        except ValueError:
+            raise CardError(f"{path}: {name}={value} is not a number") from None
+    if not parameters:
+        raise CardError(f"{path}: the .model line sets no parameter")
+    return found[1], parameters
 
 
 # TANK

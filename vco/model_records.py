@@ -1,13 +1,12 @@
 import argparse
 import csv
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from vco import measure
+from vco import measure, model_fit
 from vco.leeson_bench import BenchError, run_ngspice
 from vco.model_bench import (CODES, LOAD, MODEL_START, MODEL_STOP, RIPPLE, RIPPLE_HZ, SWEEP, Point, model_deck,
                              model_frequencies)
@@ -25,16 +24,14 @@ class RecordError(Exception):
 
 
 def read_card(path):
-    """(model name, fit supply) of a model card written by the model bench."""
+    """(card text, model name, fit supply) of a model card written by the model bench."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RecordError(f"{path}: cannot be read ({error})") from None
-    found = re.match(r"\s*\.model\s+(\S+)\s+dibcolpittsvco\s", text)
-    supply = re.search(r"\bfit_supply=(\S+)", text)
-    if not found or not supply:
-        raise RecordError(f"{path}: not a dibcolpittsvco model card")
-    return text, found[1], float(supply[1])
+        name, parameters = model_fit.read_card(path)
+    except model_fit.CardError as error:
+        raise RecordError(str(error)) from None
+    if "fit_supply" not in parameters:
+        raise RecordError(f"{path}: not a dibcolpittsvco model card, since it sets no fit_supply")
+    return Path(path).read_text(), name, parameters["fit_supply"]
 
 
 def run_deck(folder, name, text, osdi):
@@ -78,23 +75,16 @@ def ripple(card_path, osdi, folder, output, vtune, code):
     point = Point(vtune, supply, code)
     table = run_deck(folder, "ripple", model_deck(card, name, [point], folder / "ripple.txt", RIPPLE_RECORD_STOP, RIPPLE),
                      osdi)
-    time, clk = table.scale, table.column("v(clk0)")
-    span = RIPPLE_RECORD_STOP - RIPPLE_RECORD_START
-    inside = int(np.count_nonzero(time >= RIPPLE_RECORD_START))
     try:
-        found = measure.sidebands(time, clk, RIPPLE_HZ, RIPPLE_RECORD_START, RIPPLE_RECORD_STOP)
-        frequencies, magnitudes = measure.magnitude_spectrum(time, clk, RIPPLE_RECORD_START, span, inside)
+        found, offsets, levels = measure.carrier_spectrum(table.scale, table.column("v(clk0)"), RIPPLE_HZ,
+                                                          RIPPLE_RECORD_START, RIPPLE_RECORD_STOP, SPECTRUM_SPAN)
     except measure.MeasureError as error:
         raise RecordError(str(error)) from None
-    carrier = int(round(found.carrier_hz * span))
-    near = np.abs(frequencies - frequencies[carrier]) <= SPECTRUM_SPAN
-    with np.errstate(divide="ignore"):
-        levels = np.maximum(20 * np.log10(magnitudes[near] / magnitudes[carrier]), SPECTRUM_FLOOR)
+    levels = np.maximum(levels, SPECTRUM_FLOOR)
     with open(output, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["offset_mhz", "level_dbc"])
-        writer.writerows((f"{(f - frequencies[carrier]) / 1e6:.4f}", f"{level:.2f}")
-                         for f, level in zip(frequencies[near], levels))
+        writer.writerows((f"{offset / 1e6:.4f}", f"{level:.2f}") for offset, level in zip(offsets, levels))
     print(f"carrier {found.carrier_hz / 1e9:.4f} GHz, spur {found.larger_dbc:.2f} dBc ({found.side} sideband), "
           f"{RIPPLE * 1e3:.0f} mV at {RIPPLE_HZ / 1e6:.0f} MHz on vdd, clk into {LOAD * 1e15:.0f} fF, from the model")
 
