@@ -12,7 +12,7 @@ XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.
 XM4 gate mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matched to XM3
 
 * PASS DEVICE
-XMP vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=0.35 nf=48 ad=69.6 as=69.6 pd=494 ps=494 ; 3.2 mA at 0.2 V drop, ss 0 C
+XMP vreg gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=64 ad=92.8 as=92.8 pd=658 ps=658 ; 4.3 mA at 0.2 V drop, ss 0 C
 
 * COMPENSATION
 XRZ gate zero vss sky130_fd_pr__res_high_po w=1.41 l=8 ; nulling resistor, about 2 kohm
