@@ -9,6 +9,8 @@ C2 ?= 1p
 TANK_OPTIONS := $(if $(GM),--gm $(GM)) $(if $(CV),--cv $(CV)) $(if $(F),--f $(F))
 
 MODEL := build/model/dibcolpittsvco.osdi
+# what every signoff run of the configuration loads: the extracted core and the compiled model
+SIM_INPUTS := extract $(MODEL)
 RUN := build/signoff/dibcolpittsvco
 RECORDS := build/model/records
 RECORD_CORNERS := tt ss_cold ff_hot
@@ -23,14 +25,14 @@ tank:
 	$(PYTHON) -m vco tank --L $(L) --Q $(Q) --C1 $(C1) --C2 $(C2) $(TANK_OPTIONS)
 
 # every term printed, phase-noise lines labelled as estimates
-leeson: extract
+leeson: $(SIM_INPUTS)
 	signoff sim $(CONFIG) leeson --corner $(CORNER) --out build/leeson/$(CORNER)
 	@sed -e '/_dbc = /s|$$| dBc/Hz, estimate from .noise|' build/leeson/$(CORNER)/spec/leeson/$(CORNER)/command.log
 
-leeson-check: extract
+leeson-check: $(SIM_INPUTS)
 	signoff sim $(CONFIG) leeson_rb --corner $(CORNER)
 
-leeson-tone: extract
+leeson-tone: $(SIM_INPUTS)
 	signoff sim $(CONFIG) leeson_tone --corner $(CORNER)
 
 gmid:
@@ -59,7 +61,7 @@ $(MODEL): model/dibcolpittsvco.va
 	openvaf $< -o $@
 
 # fitted to the transistors at CORNER, with its parameters and its figures against them
-model: extract $(MODEL)
+model: $(SIM_INPUTS)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	@cat build/model/$(CORNER)/spec/model/$(CORNER)/command.log
 
@@ -70,7 +72,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits files are included, not run
-signoff: extract $(MODEL)
+signoff: $(SIM_INPUTS)
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -87,12 +89,12 @@ CROSSING_BENCHES := regloop selfbias top startup tune stress
 BAND_BENCHES := regloop top startup tune stress
 
 # varactor gates started from the operating point against their settled charge
-settle: extract
+settle: $(SIM_INPUTS)
 	signoff sim $(SWEEPS) settle --corner tt,ff_hot -j $(JOBS) --out build/settle
 
 # slow and hot, fast and cold, fast and hot at low supply, and passives against transistors, each on
 # the band that covers there. A missed row is recorded rather than stopping the rest.
-crossings: extract
+crossings: $(SIM_INPUTS)
 	-signoff sim $(CONFIG) $(BAND_BENCHES) --corner ss_cold --at temp=100 --at band=0 --samples 0 -j $(JOBS) --out build/crossings/ss_hot
 	-signoff sim $(CONFIG) selfbias --corner ss_cold --at temp=100 --samples 0 -j $(JOBS) --out build/crossings/ss_hot_selfbias
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 --samples 0 -j $(JOBS) --out build/crossings/ff_cold
@@ -101,7 +103,7 @@ crossings: extract
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_high_rc --samples 0 -j $(JOBS) --out build/crossings/ff_high_rc
 
 # 20 fixed-seed samples of the whole IP's frequency and swing at tt
-mismatch: extract
+mismatch: $(SIM_INPUTS)
 	signoff sim $(SWEEPS) top --corner tt --samples 20 -j $(JOBS) --out build/mismatch
 
 # RECORDS FROM THE MODEL
