@@ -93,14 +93,15 @@ settle: $(SIM_INPUTS)
 	signoff sim $(SWEEPS) settle --corner tt,ff_hot -j $(JOBS) --out build/settle
 
 # slow and hot, fast and cold, fast and hot at low supply, and passives against transistors, each on
-# the band that covers there. A missed row is recorded rather than stopping the rest.
+# the band that covers there, with the phase noise at the weakest one. A missed row is recorded
+# rather than stopping the rest.
 crossings: $(SIM_INPUTS)
 	-signoff sim $(CONFIG) $(BAND_BENCHES) --corner ss_cold --at temp=100 --at band=0 --samples 0 -j $(JOBS) --out build/crossings/ss_hot
 	-signoff sim $(CONFIG) selfbias --corner ss_cold --at temp=100 --samples 0 -j $(JOBS) --out build/crossings/ss_hot_selfbias
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 --samples 0 -j $(JOBS) --out build/crossings/ff_cold
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 -j $(JOBS) --out build/crossings/ff_hot_low
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_low_rc --samples 0 -j $(JOBS) --out build/crossings/ss_low_rc
-	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_high_rc --samples 0 -j $(JOBS) --out build/crossings/ff_high_rc
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) leeson --corner ff_high_rc --samples 0 -j $(JOBS) --out build/crossings/ff_high_rc
 
 # 20 fixed-seed samples of the whole IP's frequency and swing at tt
 mismatch: $(SIM_INPUTS)
