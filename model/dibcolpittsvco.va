@@ -21,6 +21,20 @@ module dibcolpittsvco(vdd, vss, vref, vtune, en, band0, band1, clk);
     parameter real varactor_b_midpoint = 0.84;
     parameter real varactor_width = 0.24 from (0:inf);               // V, shared by both sections
 
+    // The parts do not add: at one vtune the codes miss the sum of their bits, and a band's varactors
+    // tune it the more the larger its capacitance. A curvature about the corner's own capacitance
+    // carries both.
+    parameter real capacitance_curvature = 0;                    // 1/F
+    parameter real centre_capacitance = 2.75e-12 from (0:inf);  // F, where the curvature adds nothing
+
+    // REFERENCE
+    // Section a is biased from vref and section b from vreg, so each midpoint moves with vref by its
+    // own bias node's gain. The tail's current and the rest of the sensitivity are one slope.
+    parameter real fit_reference = 1.2 from (0:inf);     // V, vref at which the tuning law holds
+    parameter real varactor_a_reference_gain = 1;        // V/V, section a's bias against vref
+    parameter real varactor_b_reference_gain = 1.1667;   // V/V, section b's bias (vreg, 7/6 of vref)
+    parameter real reference_slope = 0;                  // Hz/V of vref beyond the midpoints' shift
+
     // SUPPLY
     parameter real fit_supply = 1.8 from (0:inf);     // V, vdd at which the tuning law holds
     parameter real pushing_slope = 0;                 // Hz/V at fit_supply
@@ -40,14 +54,17 @@ module dibcolpittsvco(vdd, vss, vref, vtune, en, band0, band1, clk);
 
     // CLOCK
     parameter real duty = 0.5 from (0:1);                  // share of each period that clk is high
-    parameter real clock_transition = 30e-12 from (0:inf); // s, 10 to 90 percent
+    parameter real clock_transition = 30e-12 from (0:inf); // s, 10 to 90 percent of the unloaded source
+    parameter real output_resistance = 500 from (0:inf);   // ohm, behind which the source drives clk
     parameter real logic_width = 0.05 from (0:inf);        // V, smoothing of en, band0 and band1
 
-    real supply, tune, code0, code1, enable, capacitance, frequency, level, running, spread, shift;
+    real supply, tune, reference, code0, code1, enable, parts, capacitance, frequency, level, running;
+    real spread, shift, clock;
 
     analog begin
         supply = V(vdd, vss);
         tune = V(vtune, vss);
+        reference = V(vref, vss) - fit_reference;
 
         // CONTROL INPUTS, switching at half the supply
         code0 = 0.5 * (1 + tanh((V(band0, vss) - supply / 2) / logic_width));
@@ -55,13 +72,17 @@ module dibcolpittsvco(vdd, vss, vref, vtune, en, band0, band1, clk);
         enable = 0.5 * (1 + tanh((V(en, vss) - supply / 2) / logic_width));
 
         // TANK CAPACITANCE
-        capacitance = fixed_capacitance + code0 * band0_capacitance + code1 * band1_capacitance
-            + varactor_a_capacitance * (1 - tanh((tune - varactor_a_midpoint) / varactor_width)) / 2
-            + varactor_b_capacitance * (1 - tanh((tune - varactor_b_midpoint) / varactor_width)) / 2;
+        parts = fixed_capacitance + code0 * band0_capacitance + code1 * band1_capacitance
+            + varactor_a_capacitance * (1 - tanh((tune - varactor_a_midpoint - varactor_a_reference_gain * reference)
+                / varactor_width)) / 2
+            + varactor_b_capacitance * (1 - tanh((tune - varactor_b_midpoint - varactor_b_reference_gain * reference)
+                / varactor_width)) / 2;
+        capacitance = parts + capacitance_curvature * pow(parts - centre_capacitance, 2);
 
         // FREQUENCY
         frequency = 1 / (`M_TWO_PI * sqrt(tank_inductance * capacitance))
-            + pushing_slope * (supply - fit_supply) + pushing_curvature * pow(supply - fit_supply, 2);
+            + pushing_slope * (supply - fit_supply) + pushing_curvature * pow(supply - fit_supply, 2)
+            + reference_slope * reference;
 
         // PHASE
         // The phase is held at zero in the operating point, which has no time to integrate over.
@@ -89,7 +110,11 @@ module dibcolpittsvco(vdd, vss, vref, vtune, en, band0, band1, clk);
         // clk is high while cos(phase - shift) is above cos(pi duty). The transition's width in
         // cos(phase) follows from its time and the slope of cos(phase) at the threshold.
         spread = clock_transition * sin(`M_PI * duty) * `M_TWO_PI * frequency / 2.2;
-        V(clk, vss) <+ V(rail) * enable * 0.5 * (1 + tanh((cos(V(phase) - shift) - cos(`M_PI * duty)) / spread));
+        clock = V(rail) * enable * 0.5 * (1 + tanh((cos(V(phase) - shift) - cos(`M_PI * duty)) / spread));
+
+        // The driver is a source behind its resistance. An ideal voltage with a capacitor straight on
+        // clk stopped ngspice's default integration at the output's branch within microseconds.
+        I(clk, vss) <+ (V(clk, vss) - clock) / output_resistance;
         I(vdd, vss) <+ supply_current;
     end
 endmodule

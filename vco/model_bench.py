@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass, replace
 
@@ -15,6 +16,12 @@ from vco.wrdata import DataError
 VTUNES = (0.2, 0.325, 0.45, 0.575, 0.7, 0.825, 0.95, 1.075, 1.2)
 SUPPLIES = (1.62, 1.8, 1.98)
 CODES = range(4)
+REFERENCE = 1.2         # V on vref, as the other benches
+REFERENCE_STEP = 0.05   # V added to vref at the lock point
+# held out of the fit: midway between the band's points, and the other codes, which are fitted at
+# the lock point alone, either side of it
+HELD_OUT_VTUNES = tuple(round((low + high) / 2, 4) for low, high in zip(VTUNES, VTUNES[1:]))
+OTHER_CODE_VTUNES = (0.45, 0.95)
 STEP = 2e-12
 SETTLE = 14e-9
 STOP = 30e-9            # 20 cycles down to 1.25 GHz after SETTLE
@@ -36,11 +43,16 @@ SWEEP = np.round(np.arange(0.2, 1.2001, 0.05), 3)
 KVCO_STEP = 0.05
 LOAD = 50e-15
 
+# ngspice only warns on a card parameter that the compiled model lacks, and runs on the default
+UNRECOGNIZED = re.compile(r"unrecognized parameter \((\w+)\)")
+
 # printed unit of each parameter, by the end of its name; the rest are in volts
 UNITS = {"capacitance": (1e12, "pf"), "inductance": (1e9, "nh"), "transition": (1e12, "ps"),
          "current": (1e3, "ma"), "pushing_slope": (1e-6, "mhz_per_v"), "pushing_curvature": (1e-6, "mhz_per_v2"),
+         "reference_slope": (1e-6, "mhz_per_v"), "reference_gain": (1, "v_per_v"),
+         "capacitance_curvature": (1e-12, "per_pf"),
          "amplitude_slope": (1, "v_per_v"), "amplitude_curvature": (1, "v_per_v2"), "duty": (100, "pct"),
-         "ripple_delay": (1e12, "ps_per_v")}
+         "ripple_delay": (1e12, "ps_per_v"), "resistance": (1, "ohm")}
 
 
 @dataclass(frozen=True)
@@ -48,10 +60,14 @@ class Point:
     vtune: float
     supply: float
     code: int
+    reference: float = REFERENCE
 
     @property
     def name(self):
-        return f"v{round(self.vtune * 1000):04d}_s{round(self.supply * 100):03d}_c{self.code}"
+        name = f"v{round(self.vtune * 1000):04d}_s{round(self.supply * 100):03d}_c{self.code}"
+        if abs(self.reference - REFERENCE) > 1e-9:
+            name += f"_r{round(self.reference * 100):03d}"
+        return name
 
 
 @dataclass(frozen=True)
@@ -81,12 +97,27 @@ def points_of(code, supply):
     return points
 
 
+def held_out_points(code, supply):
+    points = [Point(vtune, supply, code) for vtune in HELD_OUT_VTUNES]
+    points += [Point(vtune, supply, other) for other in CODES if other != code for vtune in OTHER_CODE_VTUNES]
+    return points
+
+
+def reference_point(code, supply):
+    return Point(model_fit.LOCK_VTUNE, supply, code, REFERENCE + REFERENCE_STEP)
+
+
+def pushing_supplies(supply):
+    return sorted([supply, *(level for level in SUPPLIES if abs(level - supply) > 1e-6)])
+
+
 # TRANSISTORS
 
 def transistor_deck(setting, point, corner_supply, name, conditions="", stop=STOP, ripple=0.0):
     supply = "{vdd}" if abs(point.supply - corner_supply) < 1e-6 else f"{point.supply:.6g}"
     return deck_text(setting, "model/tran.sp", {
         "NAME": name, "VTUNE": point.vtune, "CODE": point.code, "SUPPLY": supply, "IC": conditions,
+        "REFERENCE": f"{point.reference:.6g}",
         "STEP": f"{STEP:.6g}", "STOP": f"{stop:.6g}", "RIPPLE": f"{ripple:.6g}"})
 
 
@@ -106,11 +137,17 @@ def read_run(setting, name, supply=None):
         time, clk = table.scale, table.column("clk")
         try:
             clock = {"duty": measure.duty_cycle(time, clk, CLOCK_START, CLOCK_STOP, supply / 2),
-                     "transition": measure.rise_time(time, clk, 0.1 * supply, 0.9 * supply, CLOCK_START, CLOCK_STOP),
+                     **edge_of(time, clk, supply, CLOCK_START, CLOCK_STOP),
                      "current": mean_over(time, table.column("current"), CLOCK_START, CLOCK_STOP)}
         except measure.MeasureError as error:
             raise BenchError(f"{name}: {error}") from None
     return Run(found.frequency, found.amplitude, op, found.means, clock)
+
+
+def edge_of(time, clk, supply, start, stop):
+    """10 to 90 and 50 to 90 percent rise times of the clock, the levels taken on the supply."""
+    return {"transition": measure.rise_time(time, clk, 0.1 * supply, 0.9 * supply, start, stop),
+            "upper_transition": measure.rise_time(time, clk, 0.5 * supply, 0.9 * supply, start, stop)}
 
 
 def transistor_stage(setting, points, lock, supply):
@@ -146,41 +183,72 @@ def ripple_phasors(name, time, clk, tank, supply):
 
 # FIT
 
+def taken(runs, points):
+    missing = [point.name for point in points if point not in runs]
+    if missing:
+        raise BenchError(f"the fit has no transistor run at {', '.join(missing)}")
+    return [runs[point] for point in points]
+
+
 def fit(runs, code, supply):
-    """Every parameter but the ripple delay, which needs the compiled model's own runs."""
+    """Every parameter but the ripple delay, which needs the compiled model's own runs.
+
+    The points are named here, so a held-out run in runs never reaches the fit.
+    """
     lock = model_fit.LOCK_VTUNE
-    band = sorted((point for point in runs if point.code == code and point.supply == supply), key=lambda p: p.vtune)
-    tuning = model_fit.fit_tuning([p.vtune for p in band], [runs[p].frequency for p in band])
-    at_lock = {point.code: runs[point].frequency for point in runs if point.vtune == lock and point.supply == supply}
-    fixed, band0, band1 = model_fit.fit_bands(at_lock, code, tuning, lock)
-    pushed = sorted((p for p in runs if p.vtune == lock and p.code == code), key=lambda p: p.supply)
-    slope, curvature = model_fit.fit_pushing([p.supply for p in pushed], [runs[p].frequency for p in pushed], supply)
-    level, amplitude_slope, amplitude_curvature = model_fit.fit_amplitude([p.vtune for p in band],
-                                                                           [runs[p].amplitude for p in band], lock)
-    locked = runs[Point(lock, supply, code)]
+    band = taken(runs, [Point(vtune, supply, code) for vtune in VTUNES])
+    at_lock = dict(zip(CODES, (run.frequency for run in taken(runs, [Point(lock, supply, other) for other in CODES]))))
+    tank = model_fit.fit_tank(VTUNES, [run.frequency for run in band], at_lock, code, lock)
+    supplies = pushing_supplies(supply)
+    pushed = taken(runs, [Point(lock, level, code) for level in supplies])
+    slope, curvature = model_fit.fit_pushing(supplies, [run.frequency for run in pushed], supply)
+    level, amplitude_slope, amplitude_curvature = model_fit.fit_amplitude(VTUNES, [run.amplitude for run in band], lock)
+    locked, shifted = taken(runs, [Point(lock, supply, code), reference_point(code, supply)])
+    a_gain, b_gain, reference_slope = model_fit.fit_reference(
+        tank, code, lock, (REFERENCE, REFERENCE + REFERENCE_STEP), (locked.op["vba"], shifted.op["vba"]),
+        (locked.op["vbb"], shifted.op["vbb"]), (locked.frequency, shifted.frequency))
+    transition, resistance = model_fit.fit_output(locked.clock["transition"], locked.clock["upper_transition"], LOAD,
+                                                  locked.frequency, locked.clock["duty"])
     return model_fit.Parameters(
-        fixed_capacitance=fixed, band0_capacitance=band0, band1_capacitance=band1,
-        varactor_a_capacitance=tuning.a_capacitance, varactor_a_midpoint=tuning.a_midpoint,
-        varactor_b_capacitance=tuning.b_capacitance, varactor_b_midpoint=tuning.b_midpoint,
-        varactor_width=tuning.width, fit_supply=supply, pushing_slope=slope, pushing_curvature=curvature,
-        supply_current=locked.clock["current"], amplitude=level, amplitude_vtune=lock, amplitude_slope=amplitude_slope,
-        amplitude_curvature=amplitude_curvature, duty=locked.clock["duty"], clock_transition=locked.clock["transition"],
-        ripple_delay=0.0)
+        fixed_capacitance=tank.fixed, band0_capacitance=tank.band0, band1_capacitance=tank.band1,
+        varactor_a_capacitance=tank.a_capacitance, varactor_a_midpoint=tank.a_midpoint,
+        varactor_b_capacitance=tank.b_capacitance, varactor_b_midpoint=tank.b_midpoint, varactor_width=tank.width,
+        capacitance_curvature=tank.curvature, centre_capacitance=tank.centre, fit_reference=REFERENCE,
+        varactor_a_reference_gain=a_gain, varactor_b_reference_gain=b_gain, reference_slope=reference_slope,
+        fit_supply=supply, pushing_slope=slope,
+        pushing_curvature=curvature, supply_current=locked.clock["current"], amplitude=level, amplitude_vtune=lock,
+        amplitude_slope=amplitude_slope, amplitude_curvature=amplitude_curvature, duty=locked.clock["duty"],
+        clock_transition=transition, output_resistance=resistance, ripple_delay=0.0)
 
 
 # MODEL
 
+def checked_card(log, name):
+    """Stop on a card parameter that the compiled model did not take, which ngspice only warns on."""
+    names = sorted(set(UNRECOGNIZED.findall(log)))
+    if names:
+        raise BenchError(f"{name}: the compiled model has no parameter {', '.join(names)}; rebuild it from "
+                         "model/dibcolpittsvco.va")
+    return log
+
+
+def simulate_model(setting, name, text):
+    return checked_card(simulate(setting, name, text), name)
+
+
 def model_deck(card, name, points, output, stop, ripple=0.0):
     """The compiled model at each point, every instance on its own sources, clocks written to output."""
-    lines = [f"* model: the compiled model at {len(points)} settings", card, "Vref vref 0 1.2", ""]
+    lines = [f"* model: the compiled model at {len(points)} settings", card, ""]
     for index, point in enumerate(points):
         supply = f"{point.supply:.6g}"
         lines += [f"* {point.name}",
                   f"Vsupply{index} vdd{index} 0 dc {supply} sin({supply} {ripple:.6g} {RIPPLE_HZ:.6g} 0 0 0)",
                   f"Vtune{index} vtune{index} 0 {point.vtune:.6g}",
+                  f"Vref{index} vref{index} 0 {point.reference:.6g}",
                   f"Vband0_{index} band0_{index} 0 {point.supply * (point.code & 1):.6g}",
                   f"Vband1_{index} band1_{index} 0 {point.supply * (point.code >> 1):.6g}",
-                  f"Nvco{index} vdd{index} 0 vref vtune{index} vdd{index} band0_{index} band1_{index} clk{index} {name}",
+                  f"Nvco{index} vdd{index} 0 vref{index} vtune{index} vdd{index} band0_{index} band1_{index} "
+                  f"clk{index} {name}",
                   f"Cload{index} clk{index} 0 {LOAD:.6g}", ""]
     vectors = " ".join([*(f"v(clk{index})" for index in range(len(points))), "v(nvco0#envelope)",
                         "v(nvco0#tank_i)"])
@@ -204,7 +272,7 @@ def model_frequencies(table, points, start, stop):
 def model_ripple(setting, parameters, name, lock, run_name):
     """Phase-modulation phasors of the compiled model's clock and tank under the supply ripple."""
     output = setting.folder / f"{run_name}.txt"
-    simulate(setting, run_name, model_deck(parameters.card(name), name, [lock], output, RIPPLE_STOP, RIPPLE))
+    simulate_model(setting, run_name, model_deck(parameters.card(name), name, [lock], output, RIPPLE_STOP, RIPPLE))
     table = read_wave(setting, run_name)
     return ripple_phasors(run_name, table.scale, table.column("v(clk0)"), table.column("v(nvco0#tank_i)"),
                           lock.supply)
@@ -229,17 +297,19 @@ def model_stage(setting, parameters, runs, code, supply, target):
     points = list(dict.fromkeys(wanted))
     card = parameters.card(name)
     (setting.folder / f"{name}.spice").write_text(card)
-    simulate(setting, "model_runs", model_deck(card, name, points, setting.folder / "model_runs.txt", MODEL_STOP))
+    simulate_model(setting, "model_runs", model_deck(card, name, points, setting.folder / "model_runs.txt", MODEL_STOP))
     ripple = model_ripple(setting, parameters, name, lock, "model_ripple")
 
     table = read_wave(setting, "model_runs")
     frequencies = model_frequencies(table, points, MODEL_START, MODEL_STOP)
+    time, clk = table.scale, table.column("v(clk0)")
     try:
-        duty = measure.duty_cycle(table.scale, table.column("v(clk0)"), MODEL_START, MODEL_STOP, supply / 2)
+        clock = {"duty": measure.duty_cycle(time, clk, MODEL_START, MODEL_STOP, supply / 2),
+                 **edge_of(time, clk, supply, MODEL_START, MODEL_STOP)}
     except measure.MeasureError as error:
         raise BenchError(f"model at {lock.name}: {error}") from None
     amplitude = float(table.column("v(nvco0#envelope)")[-1])
-    return parameters, frequencies, duty, amplitude, ripple
+    return parameters, frequencies, clock, amplitude, ripple
 
 
 # FIGURES
@@ -261,6 +331,24 @@ def band_overlap(ends):
     return measure.worst_of(overlaps, larger_is_worse=False)
 
 
+def held_out_error(modelled, measured):
+    """Largest percent error of the model against the transistors over the held-out points, and where."""
+    if not measured:
+        raise BenchError("no held-out transistor run")
+    missing = [point.name for point in measured if point not in modelled]
+    if missing:
+        raise BenchError(f"the model did not run at the held-out points {', '.join(missing)}")
+    points = list(measured)
+    worst, index = measure.worst_of([percent_error(modelled[point], measured[point]) for point in points],
+                                    larger_is_worse=True)
+    return worst, points[index]
+
+
+def reference_slope(at_reference, at_shifted):
+    """df/dvref, Hz/V, from the frequency at the lock point and with vref raised by REFERENCE_STEP."""
+    return (at_shifted - at_reference) / REFERENCE_STEP
+
+
 def band_steps(at_lock):
     """Smallest step down, percent, from each code to the next at one vtune, and the code it starts from."""
     codes = sorted(at_lock)
@@ -268,10 +356,14 @@ def band_steps(at_lock):
     return measure.worst_of(steps, larger_is_worse=False)
 
 
-def figures_of(parameters, runs, modelled, duty, amplitude, code, supply, settle_error, ripples):
+def figures_of(parameters, runs, modelled, clock, amplitude, code, supply, settle_error, ripples):
     lock = Point(model_fit.LOCK_VTUNE, supply, code)
-    errors = [percent_error(modelled[point], runs[point].frequency) for point in runs]
+    shifted = reference_point(code, supply)
+    fitted = points_of(code, supply)
+    errors = [percent_error(modelled[point], runs[point].frequency) for point in fitted]
     worst_error, worst_index = measure.worst_of(errors, larger_is_worse=True)
+    held_error, held_point = held_out_error(modelled, {point: runs[point].frequency
+                                                       for point in held_out_points(code, supply)})
     sweep = np.array([modelled[Point(float(vtune), supply, code)] for vtune in SWEEP])
     slopes = np.diff(sweep) / KVCO_STEP
     below, above = (modelled[Point(round(model_fit.LOCK_VTUNE + side * KVCO_STEP, 3), supply, code)] for side in (-1, 1))
@@ -284,9 +376,12 @@ def figures_of(parameters, runs, modelled, duty, amplitude, code, supply, settle
     figures = {"band_code": code,
                "f_err_pct": percent_error(modelled[lock], runs[lock].frequency),
                "f_err_worst_pct": worst_error,
-               "f_err_worst_vtune_v": list(runs)[worst_index].vtune,
-               "f_err_worst_supply_v": list(runs)[worst_index].supply,
-               "f_err_worst_code": list(runs)[worst_index].code,
+               "f_err_worst_vtune_v": fitted[worst_index].vtune,
+               "f_err_worst_supply_v": fitted[worst_index].supply,
+               "f_err_worst_code": fitted[worst_index].code,
+               "f_err_heldout_pct": held_error,
+               "f_err_heldout_code": held_point.code,
+               "f_err_heldout_vtune_v": held_point.vtune,
                "f0_ghz": modelled[lock] / 1e9,
                "transistor_f0_ghz": runs[lock].frequency / 1e9,
                "kvco_mhz_per_v": (above - below) / (2 * KVCO_STEP) / 1e6,
@@ -295,8 +390,14 @@ def figures_of(parameters, runs, modelled, duty, amplitude, code, supply, settle
                "pushing_mhz": (max(pushed) - min(pushed)) / 1e6,
                "tank_amplitude_v": amplitude,
                "transistor_tank_amplitude_v": runs[lock].amplitude,
-               "clock_duty_pct": 100 * duty,
+               "dfdvref_mhz_per_v": reference_slope(runs[lock].frequency, runs[shifted].frequency) / 1e6,
+               "model_dfdvref_mhz_per_v": reference_slope(modelled[lock], modelled[shifted]) / 1e6,
+               "clock_duty_pct": 100 * clock["duty"],
                "transistor_clock_duty_pct": 100 * runs[lock].clock["duty"],
+               "clock_rise_ps": 1e12 * clock["transition"],
+               "transistor_clock_rise_ps": 1e12 * runs[lock].clock["transition"],
+               "clock_upper_rise_ps": 1e12 * clock["upper_transition"],
+               "transistor_clock_upper_rise_ps": 1e12 * runs[lock].clock["upper_transition"],
                "band_overlap_mhz": overlap / 1e6,
                "band_overlap_code": overlap_code,
                "band_step_min_pct": step,
@@ -328,12 +429,12 @@ def parameter_figures(parameters):
 
 def run(setting, supply):
     code = setting.code
-    points = points_of(code, supply)
+    points = [*points_of(code, supply), *held_out_points(code, supply), reference_point(code, supply)]
     lock = Point(model_fit.LOCK_VTUNE, supply, code)
     runs, settle_error, ripple = transistor_stage(setting, points, lock, supply)
-    parameters, modelled, duty, amplitude, modelled_ripple = model_stage(setting, fit(runs, code, supply), runs, code,
-                                                                         supply, ripple["clock"])
-    return figures_of(parameters, runs, modelled, duty, amplitude, code, supply, settle_error,
+    parameters, modelled, clock, amplitude, modelled_ripple = model_stage(setting, fit(runs, code, supply), runs,
+                                                                          code, supply, ripple["clock"])
+    return figures_of(parameters, runs, modelled, clock, amplitude, code, supply, settle_error,
                       {"model": modelled_ripple, "transistors": ripple})
 
 

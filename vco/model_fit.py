@@ -1,11 +1,13 @@
 import math
 import re
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
+from scipy.optimize import least_squares, lsq_linear
+from scipy.signal import lfilter
 
+from vco import measure
 from vco.units import parse_value
 
 INDUCTANCE = 1.6e-9     # the inductor model's value, so every fitted capacitance is seen through it
@@ -16,6 +18,10 @@ LOCK_VTUNE = 0.7
 STARTS = [(a, gap, width) for a in (0.45, 0.6, 0.75) for gap in (0.1, 0.25) for width in (0.15, 0.3)]
 MIDPOINT_SPAN = (-0.5, 2.0)
 WIDTH_SPAN = (0.02, 1.0)
+CURVATURE_SPAN = (-1.0, 1.0)    # 1/pF
+
+EDGE_SAMPLES = 4000     # per period in the clock edge's own simulation
+EDGE_PERIODS = 4        # the first two settle the load
 
 
 class FitError(ValueError):
@@ -37,6 +43,12 @@ class Parameters:
     varactor_b_capacitance: float
     varactor_b_midpoint: float
     varactor_width: float
+    capacitance_curvature: float
+    centre_capacitance: float
+    fit_reference: float
+    varactor_a_reference_gain: float
+    varactor_b_reference_gain: float
+    reference_slope: float
     fit_supply: float
     pushing_slope: float
     pushing_curvature: float
@@ -47,6 +59,7 @@ class Parameters:
     amplitude_curvature: float
     duty: float
     clock_transition: float
+    output_resistance: float
     ripple_delay: float
     tank_inductance: float = INDUCTANCE
 
@@ -76,6 +89,53 @@ def read_card(path):
     return found[1], parameters
 
 
+def va_defaults(source):
+    """{parameter: default} of every real parameter that a Verilog-A source declares."""
+    try:
+        text = Path(source).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CardError(f"{source}: cannot be read ({error})") from None
+    defaults = {}
+    for name, value in re.findall(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)", text, re.MULTILINE):
+        try:
+            defaults[name] = float(value)
+        except ValueError:
+            raise CardError(f"{source}: the default of {name} is {value!r}, not a number") from None
+    if not defaults:
+        raise CardError(f"{source}: declares no real parameter")
+    return defaults
+
+
+def card_values(card, defaults):
+    """Every parameter's value for a card: its own, else the model's default.
+
+    ngspice only warns on a parameter name that the model lacks and then runs on the default, so a
+    card that names one is refused here.
+    """
+    unknown = sorted(set(card) - set(defaults))
+    if unknown:
+        raise CardError(f"the card sets {', '.join(unknown)}, which the model does not have")
+    return defaults | card
+
+
+def model_frequency(values, vtune, supply, code, reference):
+    """f0 of the model's own equation, with every parameter given in values and the pins at full levels."""
+    def logic(level):
+        return 0.5 * (1 + math.tanh((level - supply / 2) / values["logic_width"]))
+
+    shift = reference - values["fit_reference"]
+    sections = sum(values[f"varactor_{section}_capacitance"]
+                   * step(vtune, values[f"varactor_{section}_midpoint"]
+                          + values[f"varactor_{section}_reference_gain"] * shift, values["varactor_width"])
+                   for section in "ab")
+    capacitance = bent(values["fixed_capacitance"] + logic(supply * (code & 1)) * values["band0_capacitance"]
+                       + logic(supply * (code >> 1)) * values["band1_capacitance"] + sections,
+                       values["capacitance_curvature"], values["centre_capacitance"])
+    pushed = supply - values["fit_supply"]
+    return float(frequency_of(capacitance, values["tank_inductance"]) + values["pushing_slope"] * pushed
+                 + values["pushing_curvature"] * pushed**2 + values["reference_slope"] * shift)
+
+
 # TANK
 
 def capacitance_of(frequency, inductance=INDUCTANCE):
@@ -93,20 +153,44 @@ def step(vtune, midpoint, width):
 
 
 @dataclass(frozen=True)
-class Tuning:
-    capacitance: float      # the band's own capacitance with the varactors at their least
+class Tank:
+    """The tank capacitance seen through the inductor model, against vtune and the band code."""
+    fixed: float            # code 0 with the varactors at their least, before the curvature
+    band0: float
+    band1: float
     a_capacitance: float
     a_midpoint: float
     b_capacitance: float
     b_midpoint: float
     width: float
+    curvature: float = 0.0  # 1/F
+    centre: float = 0.0     # F, where the curvature adds nothing
 
-    def total(self, vtune):
-        return (self.capacitance + self.a_capacitance * step(vtune, self.a_midpoint, self.width)
+    def linear(self, vtune, code=0):
+        return (self.fixed + self.band0 * (code & 1) + self.band1 * (code >> 1)
+                + self.a_capacitance * step(vtune, self.a_midpoint, self.width)
                 + self.b_capacitance * step(vtune, self.b_midpoint, self.width))
 
-    def frequency(self, vtune):
-        return frequency_of(self.total(vtune))
+    def total(self, vtune, code=0):
+        return bent(self.linear(vtune, code), self.curvature, self.centre)
+
+    def frequency(self, vtune, code=0):
+        return frequency_of(self.total(vtune, code))
+
+
+def bent(linear, curvature, centre):
+    return linear + curvature * (np.asarray(linear, dtype=float) - centre) ** 2
+
+
+def unbent(total, curvature, centre):
+    """The linear capacitance under a total, or None where the curvature reaches no such value."""
+    total = np.asarray(total, dtype=float)
+    if curvature == 0:
+        return total
+    discriminant = 1 + 4 * curvature * (total - centre)
+    if (discriminant <= 0).any():
+        return None
+    return centre + 2 * (total - centre) / (1 + np.sqrt(discriminant))
 
 
 def _checked(name, values, count):
@@ -118,20 +202,15 @@ def _checked(name, values, count):
     return values
 
 
-def _linear_part(vtunes, target, a_midpoint, gap, width):
-    """Capacitances (fixed, a, b), none negative, that best fit the target at these midpoints and width."""
-    columns = np.column_stack([np.ones_like(vtunes), step(vtunes, a_midpoint, width),
-                               step(vtunes, a_midpoint + gap, width)])
-    weighted = columns / target[:, None]
-    solution, _ = nnls(weighted, np.ones_like(target))
-    return solution
+def fit_tank(vtunes, frequencies, at_lock, code, vtune=LOCK_VTUNE):
+    """Tank law from one band over vtune and every code's frequency at one vtune.
 
-
-def fit_tuning(vtunes, frequencies):
-    """Two-section varactor law for one band, fitted to frequency against vtune.
-
-    The capacitances enter linearly, so they are solved for exactly at each trial of the midpoints
-    and width, and the search runs over those three alone from several starts.
+    Each code adds its band capacitors to the varactors' two sections, and the sum is bent by a
+    curvature about the corner's own capacitance there, which takes up what the parts fail to add:
+    the codes' capacitances at one vtune do not sum as their bits do, and a band's varactors tune
+    it the more the larger its capacitance. The capacitances enter linearly once the curvature
+    is undone, so they are solved for at each trial of the midpoints, width and curvature, and
+    the search runs over those four alone from several starts.
     """
     vtunes = _checked("vtune", vtunes, 7)
     frequencies = _checked("frequency", frequencies, 7)
@@ -142,53 +221,52 @@ def fit_tuning(vtunes, frequencies):
     order = np.argsort(vtunes)
     if (np.diff(frequencies[order]) <= 0).any():
         raise FitError("frequency does not rise with vtune at every point, which no varactor law here gives")
-    target = capacitance_of(frequencies)
+    codes = sorted(at_lock)
+    if codes != [0, 1, 2, 3] or code not in codes:
+        raise FitError(f"every code 0 to 3 is needed, not {codes}")
+    locked = _checked("band frequency", [at_lock[c] for c in codes], 4)
+    if (locked <= 0).any():
+        raise FitError("a band frequency is not positive")
+
+    others = [c for c in codes if c != code]
+    points = np.concatenate([vtunes, np.full(len(others), vtune)])
+    point_codes = np.array([code] * len(vtunes) + others)
+    measured = np.concatenate([frequencies, [at_lock[c] for c in others]])
+    target = capacitance_of(measured)
+    centre = float(capacitance_of(at_lock[code]))
+
+    def solve(trial):
+        a_midpoint, gap, width, curvature = trial
+        curvature *= 1e12
+        linear = unbent(target, curvature, centre)
+        if linear is None:
+            return None
+        columns = np.column_stack([np.ones_like(points), step(points, a_midpoint, width),
+                                   step(points, a_midpoint + gap, width), point_codes & 1, point_codes >> 1])
+        solution = lsq_linear(columns / linear[:, None], np.ones_like(linear),
+                              bounds=([0, 0, 0, -np.inf, -np.inf], np.inf)).x
+        return Tank(*map(float, (solution[0], solution[3], solution[4], solution[1], a_midpoint, solution[2],
+                                 a_midpoint + gap, width, curvature, centre)))
 
     def residual(trial):
-        a_midpoint, gap, width = trial
-        fixed, a, b = _linear_part(vtunes, target, a_midpoint, gap, width)
-        model = fixed + a * step(vtunes, a_midpoint, width) + b * step(vtunes, a_midpoint + gap, width)
-        return frequency_of(model) / frequencies - 1
+        tank = solve(trial)
+        if tank is None:
+            return np.ones_like(measured)
+        return tank.frequency(points, point_codes) / measured - 1
 
-    bounds = ([MIDPOINT_SPAN[0], 0.0, WIDTH_SPAN[0]], [MIDPOINT_SPAN[1], MIDPOINT_SPAN[1] - MIDPOINT_SPAN[0], WIDTH_SPAN[1]])
+    bounds = ([MIDPOINT_SPAN[0], 0.0, WIDTH_SPAN[0], CURVATURE_SPAN[0]],
+              [MIDPOINT_SPAN[1], MIDPOINT_SPAN[1] - MIDPOINT_SPAN[0], WIDTH_SPAN[1], CURVATURE_SPAN[1]])
     best = None
     for start in STARTS:
-        found = least_squares(residual, start, bounds=bounds, x_scale=[0.1, 0.1, 0.05])
+        found = least_squares(residual, [*start, 0.0], bounds=bounds, x_scale=[0.1, 0.1, 0.05, 0.05])
         if best is None or found.cost < best.cost:
             best = found
-    a_midpoint, gap, width = best.x
-    fixed, a, b = _linear_part(vtunes, target, a_midpoint, gap, width)
-    if fixed <= 0:
-        raise FitError("the fitted fixed capacitance is not positive")
-    return Tuning(float(fixed), float(a), float(a_midpoint), float(b), float(a_midpoint + gap), float(width))
-
-
-# BANDS
-
-def fit_bands(frequencies_by_code, code, tuning, vtune=LOCK_VTUNE):
-    """(fixed, band0, band1) capacitances from every code's frequency at one vtune.
-
-    Each code adds its band capacitors in parallel with the rest of the tank, so the tank's
-    capacitance is fixed + band0 b0 + band1 b1 with the varactors' share taken from the tuning law.
-    """
-    codes = sorted(frequencies_by_code)
-    if codes != [0, 1, 2, 3]:
-        raise FitError(f"every code 0 to 3 is needed, not {codes}")
-    frequencies = _checked("band frequency", [frequencies_by_code[c] for c in codes], 4)
-    if (frequencies <= 0).any():
-        raise FitError("a band frequency is not positive")
-    varactors = float(tuning.total(vtune) - tuning.capacitance)
-    target = capacitance_of(frequencies) - varactors
-    bits = np.array([[1, c & 1, c >> 1] for c in codes], dtype=float)
-    solution, _, _, _ = np.linalg.lstsq(bits / target[:, None], np.ones(4), rcond=None)
-    fixed, band0, band1 = (float(value) for value in solution)
-    if fixed <= 0:
+    tank = solve(best.x)
+    if tank.fixed <= 0:
         raise FitError("the fitted code-0 capacitance is not positive")
-    if band0 < 0 or band1 < 0:
-        raise FitError(f"a higher code raises the frequency (band0 {band0:.3g} F, band1 {band1:.3g} F)")
-    # the corner's own band keeps the tuning law's capacitance exactly
-    fixed = tuning.capacitance - band0 * (code & 1) - band1 * (code >> 1)
-    return fixed, band0, band1
+    if tank.band0 < 0 or tank.band1 < 0:
+        raise FitError(f"a higher code raises the frequency (band0 {tank.band0:.3g} F, band1 {tank.band1:.3g} F)")
+    return tank
 
 
 # SUPPLY AND AMPLITUDE
@@ -239,3 +317,82 @@ def fit_ripple_delay(base, probe, probe_delay, target):
         raise FitError(f"no delay gives the clock a modulation as small as {target:.3g} rad")
     roots = [(-b + sign * math.sqrt(discriminant)) / (2 * a) for sign in (1, -1)]
     return float(min(roots, key=abs))
+
+
+# REFERENCE
+
+def fit_reference(tank, code, vtune, references, a_biases, b_biases, frequencies):
+    """(a gain, b gain, residual slope in Hz/V) of the frequency against vref at one vtune.
+
+    Each section's midpoint moves with its own bias node, whose gain is read from the transistors'
+    operating points at the two references. What the shifted midpoints leave of the transistors'
+    frequency step, such as the tail current's share, is the residual slope.
+    """
+    pairs = {"reference": references, "section a bias": a_biases, "section b bias": b_biases,
+             "reference frequency": frequencies}
+    references, a_biases, b_biases, frequencies = (_checked(name, pair, 2) for name, pair in pairs.items())
+    if any(len(pair) != 2 for pair in (references, a_biases, b_biases, frequencies)):
+        raise FitError("each of the reference, the two biases and the frequency needs exactly 2 points")
+    step = references[1] - references[0]
+    if abs(step) < 1e-3:
+        raise FitError(f"the two references are {abs(step) * 1e3:.3g} mV apart, too close to give a slope")
+    if (frequencies <= 0).any():
+        raise FitError("a reference frequency is not positive")
+    a_gain = (a_biases[1] - a_biases[0]) / step
+    b_gain = (b_biases[1] - b_biases[0]) / step
+    shifted = replace(tank, a_midpoint=tank.a_midpoint + a_gain * step, b_midpoint=tank.b_midpoint + b_gain * step)
+    midpoints = float(shifted.frequency(vtune, code) - tank.frequency(vtune, code))
+    return float(a_gain), float(b_gain), float((frequencies[1] - frequencies[0] - midpoints) / step)
+
+
+# CLOCK OUTPUT
+
+def loaded_edge(transition, resistance, load, frequency, duty):
+    """(10 to 90, 50 to 90 percent) rise times of the model's clock behind its resistance into load.
+
+    The source is the model's own smooth step in cos(phase), at a steady frequency and a full rail,
+    and the load is charged exactly for a source that is linear between samples.
+    """
+    period = 1 / frequency
+    step = period / EDGE_SAMPLES
+    time = np.arange(EDGE_PERIODS * EDGE_SAMPLES + 1) * step
+    spread = transition * math.sin(math.pi * duty) * 2 * math.pi * frequency / 2.2
+    source = 0.5 * (1 + np.tanh((np.cos(2 * math.pi * frequency * time) - math.cos(math.pi * duty)) / spread))
+    constant = resistance * load
+    decay = math.exp(-step / constant)
+    lead = 1 - constant * (1 - decay) / step
+    clock, _ = lfilter([lead, 1 - decay - lead], [1, -decay], source, zi=[source[0] * decay])
+    start = (EDGE_PERIODS - 2) * period
+    return (measure.rise_time(time, clock, 0.1, 0.9, start, time[-1]),
+            measure.rise_time(time, clock, 0.5, 0.9, start, time[-1]))
+
+
+def fit_output(rise, upper_rise, load, frequency, duty):
+    """(source transition, output resistance) that give the clock the transistors' edge into load.
+
+    rise is the 10 to 90 percent time and upper_rise the 50 to 90 percent time. A resistance alone
+    puts ln 5 / ln 9 (0.73) of the edge's time in its upper half, and the source's symmetric step
+    alone one half, so the two times set both parameters.
+    """
+    values = _checked("clock edge", [rise, upper_rise, load, frequency, duty], 5)
+    if (values <= 0).any() or not duty < 1:
+        raise FitError("the clock's edge times, load, frequency and duty must be positive, the duty below 1")
+    if not 0.5 * rise < upper_rise < math.log(5) / math.log(9) * rise:
+        raise FitError(f"a clock edge whose upper half takes {upper_rise / rise:.3f} of its 10 to 90 percent time "
+                       "is outside what a smooth step behind a resistance can give")
+
+    def residual(trial):
+        transition, constant = np.exp(trial)
+        try:
+            found = loaded_edge(transition, constant / load, load, frequency, duty)
+        except measure.MeasureError:
+            return np.full(2, 10.0)
+        return np.log(np.array(found) / [rise, upper_rise])
+
+    start = np.log([0.6 * rise, 0.3 * upper_rise])
+    found = least_squares(residual, start, x_scale=0.5, xtol=1e-12, ftol=1e-12)
+    if np.max(np.abs(found.fun)) > 1e-4:
+        raise FitError(f"no source edge and resistance give the clock's edge ({rise * 1e12:.4g} ps 10 to 90, "
+                       f"{upper_rise * 1e12:.4g} ps 50 to 90)")
+    transition, constant = np.exp(found.x)
+    return float(transition), float(constant / load)

@@ -8,8 +8,8 @@ import numpy as np
 
 from vco import measure, model_fit
 from vco.leeson_bench import BenchError, run_ngspice
-from vco.model_bench import (CODES, LOAD, MODEL_START, MODEL_STOP, RIPPLE, RIPPLE_HZ, SWEEP, Point, model_deck,
-                             model_frequencies)
+from vco.model_bench import (CODES, LOAD, MODEL_START, MODEL_STOP, RIPPLE, RIPPLE_HZ, SWEEP, Point, checked_card,
+                             model_deck, model_frequencies)
 from vco.wrdata import DataError, read_table
 
 # 2 us of clock with 20 mV at 50 MHz on vdd, so the spectrum resolves 0.5 MHz and holds 100 ripple periods
@@ -39,7 +39,7 @@ def run_deck(folder, name, text, osdi):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\nosdi '{Path(osdi).resolve()}'\n")
     try:
-        run_ngspice(folder, name, text, dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        checked_card(run_ngspice(folder, name, text, dict(os.environ, SPICE_USERINIT_DIR=str(folder))), name)
         return read_table(folder / f"{name}.txt", strict=False)
     except (BenchError, DataError) as error:
         raise RecordError(str(error)) from None

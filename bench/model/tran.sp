@@ -1,4 +1,4 @@
-* model: the whole IP at one tuning voltage, supply and band code, for the model's fit
+* model: the whole IP at one tuning voltage, supply, band code and reference, for the model's fit
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/netlist/vco_ind.spice
@@ -16,6 +16,8 @@ Ikick xdut.tn xdut.tp pulse(0 1m 0.1n 10p 10p 100p)
 
 .control
 set num_threads=1
+* ip.spice fixes the reference source, so every run sets its own
+alter vref dc=@REFERENCE@
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tp) v(xdut.tn) v(xdut.vbpa) v(xdut.vbna) v(xdut.vbpb) v(xdut.vbnb) v(xdut.xtank.vba) v(xdut.xtank.vbb) v(clk) i(vsupply) i(voutsupply)
