@@ -14,7 +14,7 @@ RECORDS := build/model/records
 RECORD_CORNERS := tt ss_cold ff_hot
 RUN_NAME ?= sign-off run of commit $(shell git rev-parse --short HEAD)
 
-.PHONY: main setup tank leeson leeson-check leeson-tone gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model model-tuning model-ripple datasheet
+.PHONY: main setup tank leeson leeson-check leeson-tone gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model model-pll model-tuning model-ripple datasheet
 
 # DAILY USE
 main: setup tank leeson
@@ -62,6 +62,11 @@ $(MODEL): model/dibcolpittsvco.va
 model: extract $(MODEL)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	@cat build/model/$(CORNER)/spec/model/$(CORNER)/command.log
+
+# 20 us of the compiled model with 50 fF straight on clk and a divider behind it, at ngspice's
+# default settings, counted against its own f0. CARD names a fitted card, else the defaults run.
+model-pll: $(MODEL)
+	$(PYTHON) -m vco.model_pll --osdi $(MODEL) $(if $(CARD),--card $(CARD)) --out build/model/pll
 
 # SIGN-OFF
 test: setup pytest signoff

@@ -8,10 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vco import measure, model_bench, model_fit, model_records
+from vco import measure, model_bench, model_fit, model_pll, model_records
 from vco.leeson_bench import BenchError, Setting
 from vco.model_bench import Point
 from vco.model_fit import CardError, FitError, Tank
+from vco.wrdata import DataError, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -457,6 +458,87 @@ def test_record_of_a_garbled_card_fails(tmp_path):
     card.write_text(".model dibcolpittsvco_tt bsim4 fixed_capacitance=2e-12\n")
     with pytest.raises(model_records.RecordError, match="not a dibcolpittsvco model card"):
         model_records.read_card(card)
+
+
+# LONG RUN INTO A DIVIDER
+def clock_wave(frequency, stop, phase=0.3):
+    """A clock with smooth edges sampled at uneven steps, as a transient writes it."""
+    time = np.cumsum(np.random.default_rng(7).uniform(4e-12, 12e-12, int(stop / 8e-12)))
+    time = time[time < stop]
+    return time, 0.9 + 0.9 * np.tanh(3 * np.sin(2 * math.pi * frequency * time + phase))
+
+
+def test_fine_crossings_beat_the_linear_ones():
+    time, clk = clock_wave(2.4e9, 50e-9)
+    exact = lambda found: found * 2.4e9 + 0.3 / (2 * math.pi)
+    for found, limit in ((measure.crossings(time, clk, 0.9), 1e-3), (measure.fine_crossings(time, clk, 0.9), 1e-4)):
+        cycles = exact(found)
+        assert np.max(np.abs(cycles - np.round(cycles))) < limit
+
+
+def test_cycle_count_against_f0_t_in_both_directions():
+    time, clk = clock_wave(2.4e9, 400e-9)
+    divided = np.where(np.mod(time * 20e6, 1) < 0.5, 1.8, 0.0)
+    found = model_pll.cycle_count(time, clk, divided, 0.9, 2.4e9)
+    assert found.cycles == 959 and abs(found.error) < 1e-5 and found.divided == 7
+    # the two groups of 100 edges are 860 cycles apart, so f0 high by 1 ppm loses 860e-6 cycles
+    for offset in (1e-6, -1e-6):
+        error = model_pll.cycle_count(time, clk, divided, 0.9, 2.4e9 * (1 + offset)).error
+        assert error == pytest.approx(-offset * 860, abs=1e-5)
+
+
+def test_cycle_count_of_a_dead_clock_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(model_pll.PllError, match="too few"):
+        model_pll.cycle_count(time, np.full_like(time, 1.8), np.zeros_like(time), 0.9, 2.4e9)
+
+
+def raw_file(path, names, rows, points=None):
+    header = (f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
+              f"No. Points: {len(rows) if points is None else points}\nVariables:\n"
+              + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+    path.write_bytes(header.encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_raw_file_reads_back(tmp_path):
+    raw_file(tmp_path / "a.raw", ["time", "v(clk)"], [[0, 0.1], [1e-12, 0.2], [2e-12, 0.3]])
+    table = read_raw(tmp_path / "a.raw")
+    assert table.names == ("v(clk)",) and list(table.column("v(clk)")) == [0.1, 0.2, 0.3]
+
+
+@pytest.mark.parametrize("names, rows, points, message", [
+    (["time", "v(clk)"], [[0, 0.1], [1e-12, 0.2]], 3, "stopped early"),
+    (["time", "v(clk)"], [[0, 0.1], [0, 0.2]], None, "does not increase"),
+    (["time", "v(clk)"], [[0, 0.1], [1e-12, np.nan]], None, "NaN"),
+])
+def test_bad_raw_file_fails(tmp_path, names, rows, points, message):
+    raw_file(tmp_path / "a.raw", names, rows, points)
+    with pytest.raises(DataError, match=message):
+        read_raw(tmp_path / "a.raw")
+
+
+def test_missing_or_text_raw_file_fails(tmp_path):
+    with pytest.raises(DataError, match="no such file"):
+        read_raw(tmp_path / "a.raw")
+    (tmp_path / "a.raw").write_text("Title: test\nValues:\n 0 0.0 0.1\n")
+    with pytest.raises(DataError, match="not a binary raw file"):
+        read_raw(tmp_path / "a.raw")
+
+
+def test_pll_card_with_a_misspelled_name_fails(tmp_path):
+    card = tmp_path / "vco.spice"
+    card.write_text(".model vco dibcolpittsvco fixed_capacitance=2.1e-12 output_resistence=600\n")
+    with pytest.raises(model_pll.PllError, match="output_resistence"):
+        model_pll.card_of(card)
+
+
+def test_model_runs_into_a_divider_with_the_load_on_clk(compiled, tmp_path):
+    card = tmp_path / "vco_tt.spice"
+    card.write_text(CARD.card("vco_tt"))
+    count, frequency, _ = model_pll.run(card, compiled / "model.osdi", tmp_path / "pll", stop=2e-6)
+    assert frequency == pytest.approx(card_frequency(Point(0.7, 1.8, 1)), rel=1e-12)
+    assert count.cycles == pytest.approx(frequency * 2e-6, abs=3)
+    assert abs(count.error) <= model_pll.TOLERANCE
 
 
 def test_card_name_the_compiled_model_lacks_stops_the_run():

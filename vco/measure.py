@@ -60,6 +60,46 @@ def crossings(time, value, level, edge="rising", start=None, stop=None):
     return time[index] + (time[index + 1] - time[index]) * before / (before - after)
 
 
+def fine_crossings(time, value, level, start=None, stop=None):
+    """Rising crossings of level, each from the cubic through the two samples either side of it.
+
+    A crossing next to either end of the window, with fewer neighbours, keeps its linear estimate.
+    """
+    time, value = window_of(time, value, start, stop)
+    offset = value - level
+    index = np.flatnonzero((offset[:-1] < 0) & (offset[1:] >= 0))
+    before, after = offset[index], offset[index + 1]
+    found = time[index] + (time[index + 1] - time[index]) * before / (before - after)
+    inner = (index >= 1) & (index + 2 < len(time))
+    if not inner.any():
+        return found
+    nodes = np.stack([time[index[inner] + k] for k in (-1, 0, 1, 2)], axis=1)
+    values = np.stack([offset[index[inner] + k] for k in (-1, 0, 1, 2)], axis=1)
+    low, high = nodes[:, 1], nodes[:, 2]
+    guess = found[inner]
+    # Newton's method on the Lagrange cubic, from the linear estimate and held to its interval
+    for _ in range(6):
+        cubic, slope = _lagrange(nodes, values, guess)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            step = np.where(slope > 0, cubic / slope, 0.0)
+        guess = np.clip(guess - step, low, high)
+    found[inner] = guess
+    return found
+
+
+def _lagrange(nodes, values, x):
+    """Value and slope at x of the polynomial through each row's nodes and values."""
+    total = np.zeros_like(x)
+    slope = np.zeros_like(x)
+    count = nodes.shape[1]
+    for j in range(count):
+        others = [m for m in range(count) if m != j]
+        scale = values[:, j] / np.prod([nodes[:, j] - nodes[:, m] for m in others], axis=0)
+        total += scale * np.prod([x - nodes[:, m] for m in others], axis=0)
+        slope += scale * sum(np.prod([x - nodes[:, q] for q in others if q != m], axis=0) for m in others)
+    return total, slope
+
+
 def _level(time, value, start, stop, level):
     if level is not None:
         return level

@@ -102,3 +102,50 @@ def _is_number(word):
     except ValueError:
         return False
     return True
+
+
+def read_raw(path):
+    """Read a binary raw file of real vectors that ngspice's write command wrote.
+
+    A long transient is written this way because its text would run to hundreds of megabytes.
+    """
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise DataError(f"{path}: no such file") from None
+    except OSError as error:
+        raise DataError(f"{path}: cannot be read ({error})") from None
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise DataError(f"{path}: not a binary raw file")
+    try:
+        lines = head.decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise DataError(f"{path}: the header is not text") from None
+
+    # HEADER
+    fields = {key.strip().lower(): value.strip() for key, _, value in (line.partition(":") for line in lines)}
+    if fields.get("flags") != "real":
+        raise DataError(f"{path}: holds {fields.get('flags', 'no flags')!r} data, where real vectors are expected")
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+        start = [line.strip() for line in lines].index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise DataError(f"{path}: the header does not give its variables and points") from None
+    if count < 2 or points < 2:
+        raise DataError(f"{path}: {count} variables and {points} points, where the scale, a vector and two "
+                        "points are expected")
+
+    # DATA
+    size = 8 * count * points
+    if len(body) < size:
+        raise DataError(f"{path}: {len(body)} bytes of data where {size} are expected, so the run stopped early")
+    values = np.frombuffer(body[:size], dtype="<f8").reshape(points, count)
+    if not np.isfinite(values).all():
+        raise DataError(f"{path}: NaN or infinite value")
+    scale = values[:, 0]
+    if (np.diff(scale) <= 0).any():
+        raise DataError(f"{path}: the scale does not increase")
+    return Table(path, scale, tuple(names[1:]), tuple(values[:, index] for index in range(1, count)))
