@@ -104,3 +104,20 @@ def test_view_follows_the_deck(tmp_path):
     assert views.of_figure("selfbias.i_ratio") == "schematic (vco_out)"
     assert views.of_figure("leeson.pn_1m_dbc") == "schematic (vco_reg)"
     assert views.of_figure("model.f_err_pct") == "model"
+
+
+def test_reference_text_in_either_order(tmp_path):
+    logs = {}
+    for corner, slope in (("tt", -795.0), ("ss_cold", -830.2), ("ff_hot", -665.1)):
+        (tmp_path / f"{corner}.log").write_text(f"f_err_pct = 0.002\ndfdvref_mhz_per_v = {slope}\n")
+        logs[corner] = datasheet.printed(tmp_path / f"{corner}.log", "the model bench")
+    expected = "-795 MHz/V at tt, -830.2 to -665.1 MHz/V over the corners (extracted, model bench)"
+    for corners in (["tt", "ss_cold", "ff_hot"], ["ff_hot", "ss_cold", "tt"]):
+        assert datasheet.reference_text(logs, corners, "extracted") == expected
+
+
+def test_reference_text_without_the_figure_fails(tmp_path):
+    (tmp_path / "tt.log").write_text("f_err_pct = 0.002\n")
+    logs = {"tt": datasheet.printed(tmp_path / "tt.log", "the model bench")}
+    with pytest.raises(DatasheetError, match="prints no dfdvref_mhz_per_v"):
+        datasheet.reference_text(logs, ["tt"], "extracted")

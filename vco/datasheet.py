@@ -34,8 +34,11 @@ MODEL_FIGURES = [
     ("Kvco", "kvco_mhz_per_v", None, "MHz/V"),
     ("peak Kvco over the band", "kvco_peak_mhz_per_v", None, "MHz/V"),
     ("pushing, vdd over its range", "pushing_mhz", None, "MHz"),
+    ("df/dvref", "model_dfdvref_mhz_per_v", "dfdvref_mhz_per_v", "MHz/V"),
     ("tank amplitude, each side", "tank_amplitude_v", "transistor_tank_amplitude_v", "V"),
     ("clock duty", "clock_duty_pct", "transistor_clock_duty_pct", "%"),
+    ("clock rise into the load, 10 to 90 percent", "clock_rise_ps", "transistor_clock_rise_ps", "ps"),
+    ("largest frequency error at the held-out points", "f_err_heldout_pct", None, "%"),
 ]
 
 # phase-noise terms of the leeson bench
@@ -44,7 +47,8 @@ TERMS = {"leeson": "tank and pair (Leeson)", "rb_vbpa": "R_b on vbpa", "rb_vbna"
          "tail": "tail current", "vreg": "regulated rail", "pn": "total"}
 
 UNIT_NAMES = {"pf": "pF", "nh": "nH", "ps": "ps", "ma": "mA", "mhz_per_v": "MHz/V", "mhz_per_v2": "MHz/V^2",
-              "v_per_v": "V/V", "v_per_v2": "V/V^2", "pct": "%", "ps_per_v": "ps/V", "v": "V"}
+              "v_per_v": "V/V", "v_per_v2": "V/V^2", "pct": "%", "ps_per_v": "ps/V", "ohm": "ohm", "per_pf": "1/pF",
+              "v": "V"}
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -332,9 +336,12 @@ def characteristics(values, config, views, report):
     return table(header, rows), missing
 
 
-def model_table(run, corners, views):
-    logs = {corner: printed(run / "spec" / "model" / corner / "command.log", "the model bench of signoff run")
+def model_logs(run, corners):
+    return {corner: printed(run / "spec" / "model" / corner / "command.log", "the model bench of signoff run")
             for corner in corners}
+
+
+def model_table(logs, corners, views):
     transistors = views.of_cells(views.cells("model"))
     rows = []
     for label, model, transistor, unit in MODEL_FIGURES:
@@ -342,6 +349,13 @@ def model_table(run, corners, views):
         if transistor:
             rows.append([label, transistors] + [number(logs[corner][transistor]) for corner in corners] + [unit])
     return table(["Figure", "View"] + list(corners) + ["Unit"], rows)
+
+
+def reference_text(logs, corners, view):
+    """df/dvref of the transistors over the corners, for the text."""
+    slopes = [logs[corner]["dfdvref_mhz_per_v"] for corner in corners]
+    typical = f"{number(logs[TYPICAL]['dfdvref_mhz_per_v'])} MHz/V at {TYPICAL}, " if TYPICAL in logs else ""
+    return f"{typical}{number(min(slopes))} to {number(max(slopes))} MHz/V over the corners ({view}, model bench)"
 
 
 def read_card(path):
@@ -828,9 +842,9 @@ def use_section(run, load):
     includes += [library["schematic"].format(cell=cell) for cell in library.get("cells", [])]
     netlist_example = [f".include {path}" for path in includes]
     netlist_example += [f"X1 {' '.join(ports)} {name}", f"Cload clk 0 {load * 1e15:g}f"]
-    model_example = [f".include {run.folder / 'spec' / 'model' / TYPICAL / f'{name}_{TYPICAL}.spice'}",
+    model_example = [f".include {(run.folder / 'spec' / 'model' / TYPICAL / f'{name}_{TYPICAL}.spice').resolve()}",
                      f"N1 {' '.join(ports)} {cards[TYPICAL][0]}", f"Cload clk 0 {load * 1e15:g}f",
-                     ".control", f"pre_osdi {osdi[0]}", "tran 1p 100n", ".endc"]
+                     ".control", f"pre_osdi {(ROOT / osdi[0]).resolve()}", "tran 1p 100n", ".endc"]
     extracted = [cell for cell in config.get("cell", []) if cell.get("extracted")]
     if defaults:
         names = defaults[0] if len(defaults) == 1 else f"{', '.join(defaults[:-1])} and {defaults[-1]}"
@@ -898,7 +912,9 @@ def build(args):
     fields["characteristics"], unmeasured[run.name] = characteristics(run.values, run.config, run.views, run.report)
     fields["core_characteristics"], unmeasured[core.name] = characteristics(core.values, core.config, core.views,
                                                                             core.report)
-    fields["model_figures"] = model_table(run.folder, list(run.corners), run.views)
+    logs = model_logs(run.folder, list(run.corners))
+    fields["model_figures"] = model_table(logs, list(run.corners), run.views)
+    fields["dfdvref"] = reference_text(logs, list(run.corners), run.views.of_cells(run.views.cells("model")))
     fields.update(layout_section(core, out, args.run_name))
     fields.update(use_section(run, load))
     fields["not_run"] = not_run_section([run, core], unmeasured)
