@@ -156,6 +156,7 @@ def main(argv=None):
           f"divider {DIVIDER}, {args.stop * 1e6:g} us")
     print(f"f0_ghz = {frequency / 1e9:.9g}")
     print(f"cycles = {count.cycles}")
+    print(f"last_crossing_us = {count.last * 1e6:.6g}")
     print(f"divided_edges = {count.divided}")
     print(f"cycle_error = {count.error:.3g}")
     print(f"run_s = {seconds:.1f}")
