@@ -115,4 +115,51 @@ XMGN2 sg en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=1
 * OUTPUT DRIVER
 XMDP clk d3 vddc vddc sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ sized for the 50 fF load, fanout about 2.5
 XMDN clk d3 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* DUTY-CYCLE CORRECTOR
+* The mean of clk is compared with half of vddc, and the integrated error steers a small current
+* out of ap or an, which moves the two inputs' bias apart. This trims the offsets of the amplifier,
+* the first inverter and the chain, whatever the tank amplitude.
+
+* clock mean and reference
+XRS clk mean vss sky130_fd_pr__res_high_po w=0.35 l=10.7 $ 10 kohm, 1.5 ns with the pair's gate
+XCS mean vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XRD1 vddc half vss sky130_fd_pr__res_high_po w=1 l=156.5 $ ratio 0.496 centres the mid-swing and vdd/2 readings; wide for matching
+XRD2 half vss vss sky130_fd_pr__res_high_po w=1 l=154
+XCD half vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* bias from the followers' reference
+XMQB qbias vbg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 to 3 uA over corners
+XMQD qbias qbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* error amplifier
+XMQT qtail qbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQ1 qmir mean qtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1.9 mV offset for the pair, 0.12 points
+XMQ2 qout half qtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQ3 qmir qmir vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overdrive keeps the load's share of the offset small
+XMQ4 qout qmir vddc vddc sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Integrator. The capacitor sits on half, not on vss, so the steering pair sees only the
+* integrated error while vddc settles. While the clock is idle the output is cut off and the
+* integrator is shorted, so a static chain cannot close the loop.
+XMQG qout run corr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQH qout idle corr vddc sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQR corr idle half vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCQ corr half sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, loop crossover near 10 MHz at tt
+
+* Activity detector. A pump on clk holds act high while the clock runs, and the leak pulls it
+* low about 100 ns after the clock stops.
+XCQP pump clk sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMQS pump d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQU act d3 pump vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCQA act vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XMQL act qbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leak, well below the pump's current
+XMQI idle act vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQJ idle act vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQK run idle vddc vddc sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQM run idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* steering pair, out of the input nodes
+XMQV qsteer qbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ range about 50 mV at ss_cold
+XMQA ap corr qsteer vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for a low gain into the loop
+XMQN an half qsteer vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vco_out
