@@ -65,6 +65,14 @@ if found = 8
   echo "f_lo_ghz = $&lo"
   echo "f_hi_ghz = $&hi"
 
+* ROOM AT THE TOP OF THE BAND
+* tank capacitance that could still be added before the band's top falls to 2.50 GHz, through 1.6 nH
+  if hi > 0
+    let inductance = 1.6e-9
+    let room_ff = 1e15 * (1 / ((2 * pi * 2.5e9)^2 * inductance) - 1 / ((2 * pi * hi * 1e9)^2 * inductance))
+    echo "room_ff = $&room_ff"
+  end
+
 * HALF-STEP RERUN OF THE CORNER'S BAND AT 1.2 V
   alterparam code = $&band
   alterparam vtune_v = 1.2
