@@ -13,11 +13,12 @@ Xindn tn 0 vco_ind
 Cload clk 0 50f
 
 * BENCH BIAS
-* The tail is a pair of 1.2 mA sources with the cascoded mirror's output resistance beside them.
-Itailp 0 sp 1.2m
-Rtailp sp 0 200k
-Itailn 0 sn 1.2m
-Rtailn sn 0 200k
+* The tail is a pair of 1.8 mA sources, its design value, with the cascoded mirror's output
+* resistance at tt beside them (20 kohm with the pair's sources at 0.6 V).
+Itailp 0 sp 1.8m
+Rtailp sp 0 20k
+Itailn 0 sn 1.8m
+Rtailn sn 0 20k
 Vsupply vdd_src 0 {supply}
 Rsupply vdd_src vdd 0.2
 Vreg vreg_src 0 1.4
