@@ -68,8 +68,8 @@ DEVICES = {
     "tail": {
         "XMsp": ("vco_tail", "op", "enl", "sp", "sp"),
         "XMsn": ("vco_tail", "on", "enl", "sn", "sn"),
-        "XMdp": ("vco_tail", "op", "enb", "dum", "vss"),
-        "XMdn": ("vco_tail", "on", "enb", "dum", "vss"),
+        "XMdp": ("vco_tail", "op", "enb", "dum", "dum"),
+        "XMdn": ("vco_tail", "on", "enb", "dum", "dum"),
         "XMcp": ("vco_tail", "op", "vcas", "cp", "vreg"),
         "XMcn": ("vco_tail", "on", "vcas", "cn", "vreg"),
     },
