@@ -2,8 +2,11 @@
 .subckt vco_tail vdd vss vref vreg en sp sn
 
 * REFERENCE CURRENT, about 100 uA from vref
-XMr pd vref srr vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=42 ps=42 $ lvt, Vgs near 0.75 V, so XRr sees about 0.45 V
-XRr srr vss vss sky130_fd_pr__res_high_po w=1 l=11.6 $ about 4.1 kohm, 108 uA at tt
+* A standard-Vt device, because the lvt one's threshold left it out of saturation under pd at
+* every corner, and the reference then followed vreg. It still leaves saturation when vreg falls
+* below about 1.36 V at ss_cold.
+XMr pd vref srr vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Vgs near 0.85 V, so XRr sees about 0.35 V
+XRr srr vss vss sky130_fd_pr__res_high_po w=1 l=8.7 $ about 3.2 kohm, 1.8 mA from the sinks at tt
 XMpd pd pd vreg vreg sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=11.6 as=11.6 pd=82 ps=82 $ one eighteenth of a sink
 
 * MIRROR GATE FILTER, 32 kohm and 92 pF near 54 kHz
@@ -21,12 +24,12 @@ XCf7 vreg pg vreg vreg sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=10 ad=29 as=29 
 XCf8 vreg pg vreg vreg sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=10 ad=29 as=29 pd=208 ps=208
 
 * CASCODE BIAS
-* XMcb is narrow enough that XMr2 leaves saturation and limits the branch to about 50 uA at tt, so vcas
-* sits near 0.2 V (0.20 V at ss_cold, 0.26 V at ff_hot). The cascodes then hold the mirror about
-* 0.1 V above its saturation voltage.
-XMr2 vcas vref srr2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=42 ps=42 $ as XMr
-XRr2 srr2 vss vss sky130_fd_pr__res_high_po w=1 l=11.6 $ as XRr
-XMcb vcas vcas vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ high density, for a low vcas
+* vcas sits a fixed diode drop below vreg, near 0.2 V, so that the mirror and the cascodes keep
+* their drain-source voltages when vreg moves. XMns is wide so that it stays saturated there.
+XMb nb pg vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ an eighth of XMpd
+XMnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMns vcas nb vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ three times XMnd, about 40 uA
+XMcb vcas vcas vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=1.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ high density, for a low vcas
 
 * SINKS, 1.8 mA each, ratio 18 to the reference
 * The inductor's loss at 100 C needs 1.8 mA a side for the core's margin of 1.3 at ff_hot. More
