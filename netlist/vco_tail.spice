@@ -26,10 +26,14 @@ XCf8 vreg pg vreg vreg sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=10 ad=29 as=29 
 * CASCODE BIAS
 * vcas sits a fixed diode drop below vreg, near 0.2 V, so that the mirror and the cascodes keep
 * their drain-source voltages when vreg moves. XMns is wide so that it stays saturated there.
+* Unfiltered, the bias devices' noise reached each sink through the mirror's low output resistance
+* (57 pA/rtHz at 1 MHz against 18 without them), so vcas is filtered near 28 kHz to vreg.
 XMb nb pg vreg vreg sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ an eighth of XMpd
 XMnd nb nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMns vcas nb vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ three times XMnd, about 40 uA
-XMcb vcas vcas vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=1.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ high density, for a low vcas
+XMns vbc nb vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=4 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ three times XMnd, about 40 uA
+XMcb vbc vbc vreg vreg sky130_fd_pr__pfet_01v8_lvt w=3 l=1.2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ high density, for a low vcas
+XRc vbc vcas vss sky130_fd_pr__res_high_po w=0.35 l=530 $ 500 kohm
+XCc vreg vcas vreg vreg sky130_fd_pr__pfet_01v8_lvt w=100 l=20 nf=10 ad=29 as=29 pd=208 ps=208 $ 11.5 pF, as XCf1
 
 * SINKS, 1.8 mA each, ratio 18 to the reference
 * The inductor's loss at 100 C needs 1.8 mA a side for the core's margin of 1.3 at ff_hot. More
