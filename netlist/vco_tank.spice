@@ -30,15 +30,15 @@ XMg1p band1g band1b vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 XMg1n band1g band1b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BAND BANK, band0 one unit, band1 two
-XCb0p tp x0p sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6 $ 0.27 pF, about 4 percent of frequency per step
-XCb0n tn x0n sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+XCb0p tp x0p sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3 $ 0.17 pF, about 2.7 percent of frequency per step, which leaves 60 fF of room at the top of code 1 at tt with the 1.8 mA tail
+XCb0n tn x0n sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
 XMs0p x0p band0g vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=114 ps=114 $ 15 ohm on with 1.40 V of gate drive, so the switched branch has a Q near 16
 XMs0n x0n band0g vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=114 ps=114
 * off switch drains held at vreg, so the swing never forward-biases them
 XRo0p band0b x0p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, far above the branch impedance at 2.4 GHz
 XRo0n band0b x0n vss sky130_fd_pr__res_high_po w=0.35 l=100
-XCb1p tp x1p sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4 $ twice band0
-XCb1n tn x1n sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+XCb1p tp x1p sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2 $ twice band0
+XCb1n tn x1n sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 XMs1p x1p band1g vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=16 ad=32.48 as=32.48 pd=228 ps=228 $ twice band0
 XMs1n x1n band1g vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=16 ad=32.48 as=32.48 pd=228 ps=228
 XRo1p band1b x1p vss sky130_fd_pr__res_high_po w=0.35 l=100
