@@ -164,3 +164,84 @@ duty_pct, and then every fitted parameter under its own name and unit, among the
 duty_pct again. The parameters replaced the measured figures, so the model's own amplitude and
 duty were never printed, and no row reads either. The measured figures are now tank_amplitude_v
 and clock_duty_pct, and the bench stops if a parameter's printed name would replace a figure.
+
+## Duty spread at ss_cold from the amplifier pairs and the first inverter
+With its 20 mismatch samples drawn at ss_cold, the duty row's three-sigma bound was 42.3 percent
+(nominal 47.6, sigma 1.64 points). We drove the output block alone with an ideal differential sine
+in place of the tanks at ss_cold and shifted one device at a time by three sigma of its threshold.
+Per sigma of threshold, the amplifier's PMOS inputs moved the duty by 0.70 and 0.66 points, its
+NMOS inputs by 0.62 and 0.58, the first inverter's NMOS by 0.44 and its PMOS by 0.39, and every
+other device by 0.21 or less. Their sum in power is 1.46 points, close to the sampled sigma. The
+amplifier's slow edges at ss_cold turn each offset into a large share of the period. Larger
+devices alone would have cost tank load and current, so a duty-cycle corrector now trims all of
+these offsets at once. It compares a 1.5 ns low-pass of clk with half of the chain's rail, and an
+integrator sets how a small tail current divides between the two AC-coupled inputs, which moves
+their bias apart. Its own input pair is 8/2 um, about 0.12 points per sigma. An activity detector shorts the
+integrator and cuts its output while the clock is still, so an operating point with a static
+clock cannot leave it at a rail.
+
+## Inductor loss at 100 C left the core short of its margin
+The inductor model had a fixed 2.41 ohm. With the kit's metal 5 coefficient its loss is about
+24 percent higher at 100 C, and at ff_hot the core's row read 1.094 against 1.3 (core bench,
+extracted core, 1.2 mA bench bias). A wider pair would have added about 0.3 pF to each tank, more
+than code 0 has to spare at ff_hot, so the sinks now give 1.8 mA each (18:1 mirror), and the
+regulator's pass device is 640 um wide for about 4.3 mA at 0.2 V of drop at ss_cold. The core bench
+read 1.245, 1.278 and 1.309 at ff_hot with 1.6, 1.7 and 1.8 mA of bench bias.
+
+## Tail reference out of saturation
+Scaling the tail showed that the lvt reference device sat out of saturation under the diode at
+every corner, so the reference current followed vreg. It is now a standard-Vt device, whose larger
+Vgs leaves it saturated down to a vreg of about 1.36 V at ss_cold. The cascode bias, which had
+come from a second copy of the reference, now sits a diode drop below vreg from a saturated NMOS
+sink, so the mirror and the cascodes keep their drain-source voltages when vreg moves.
+
+## Cascode bias noise reached the sinks
+Unfiltered, the new cascode bias devices' noise reached each sink through the mirror's low output
+resistance, 57 pA/rtHz at 1 MHz against 18 without them, which is over the 30 pA/rtHz budget.
+vcas is now filtered near 28 kHz (500 kohm and 11.5 pF to vreg).
+
+## Dummy steering switches lost their drive
+With their bodies on vss, the dummy path's steering switches saw the body effect at dum, dropped
+0.45 V at ss_cold with en low, and pushed the cascodes out of saturation, so the regulator's load
+fell by 10 percent in that state. They now sit in p-wells of their own with the body on dum, as
+the core's switches do.
+
+## Larger tail lowered the top of code 1 at tt
+At 1.8 mA the pair's larger Cgs and the larger swing on the varactors added about 200 fF of tank
+capacitance per mA. Code 1 then topped out at 2.504 GHz at tt, 8 fF of room (tune bench, tt). The
+band capacitors shrank from 0.27 and 0.54 pF to 0.17 and 0.35 pF, which leaves 82 fF of room at
+tt, 143 fF at ss_cold and 75 fF at ff_hot (single tune runs, core extracted). The steps between
+codes fall from about 3.5 to about 2.7 percent of frequency.
+
+## Model missed the codes that it never fitted
+Held against transistor runs that the fit never sees, the old tank law missed by 0.67 percent at
+tt, 0.71 at ss_cold and 0.77 at ff_hot, worst on the codes furthest from the corner's band. The
+codes' capacitances do not add (at tt and 0.7 V, codes 0 and 3 hold 26 fF more than codes 1 and
+2), and the varactors tune the higher codes more than the corner's band. A curvature of the summed
+capacitance about the corner's own capacitance carries both, fitted with the varactor sections and
+the band capacitors from the same points as before. Its circuit cause was not found. Widening the
+varactor step with amplitude, and an amplitude term, both made the error larger. Note that the
+law was chosen after seeing the held-out error, so those points did steer the model's form,
+though none of them enters the fit.
+
+## Model's clock stopped a PLL simulation
+With 50 fF straight on the model's ideal clk, a 20 us run with an XSPICE divider behind it stopped
+at 2.19 us with "Timestep too small" at the clk branch (tt card). clk is now a source behind an
+output resistance fitted to the driver's edge into 50 fF, written as a current so that the model
+has no branch on clk, and the same run goes to 20 us. Counting cycles by the last crossing alone
+then failed at 1.6e-4 cycles, because at default tolerances single edges scatter by up to 1.8e-4
+cycles. `make model-pll` now compares the mean of count minus f0 t over the last 100 edges with
+that over the first 100.
+
+## Card read by a stale compiled model
+One model run at ff_hot used a new card on an older compiled model. ngspice ignored the unknown
+capacitance_curvature with only a warning, and the model's df/dvref read -657.5 against -665.1
+MHz/V. The model bench, the model records and `make model-pll` now stop on ngspice's
+"unrecognized parameter" warning.
+
+## README's first command failed on a fresh machine
+On a clean clone with an empty HOME, `make main` printed the tank figures and then stopped,
+because `signoff sim` of the leeson bench needs the compiled model that the configuration loads,
+and only the sign-off target built it. CI ran only `make test`, which builds the model first. Every
+target that runs `signoff sim` on the configuration now builds the extracted core and the model,
+and .ci/run runs `make main` on its clean checkout before `make test`.
