@@ -15,8 +15,12 @@ RUN := build/signoff/dibcolpittsvco
 RECORDS := build/model/records
 RECORD_CORNERS := tt ss_cold ff_hot
 RUN_NAME ?= sign-off run of commit $(shell git rev-parse --short HEAD)
+# ngspice runs at once inside a command bench that a target runs alone
+RUNS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: main setup tank leeson leeson-check leeson-tone gmid corners test pytest signoff limits layout extract layout-plot settle crossings mismatch model model-pll model-tuning model-ripple datasheet
+.PHONY: main setup tank leeson leeson-check leeson-tone gmid corners test pytest signoff $(SIGNOFF_RUNS) limits layout extract layout-plot settle crossings mismatch model model-pll model-tuning model-ripple datasheet
 
 # DAILY USE
 main: setup tank leeson
@@ -26,14 +30,14 @@ tank:
 
 # every term printed, phase-noise lines labelled as estimates
 leeson: $(SIM_INPUTS)
-	signoff sim $(CONFIG) leeson --corner $(CORNER) --out build/leeson/$(CORNER)
+	VCO_RUNS=$(RUNS) signoff sim $(CONFIG) leeson --corner $(CORNER) --out build/leeson/$(CORNER)
 	@sed -e '/_dbc = /s|$$| dBc/Hz, estimate from .noise|' build/leeson/$(CORNER)/spec/leeson/$(CORNER)/command.log
 
 leeson-check: $(SIM_INPUTS)
-	signoff sim $(CONFIG) leeson_rb --corner $(CORNER)
+	VCO_RUNS=$(RUNS) signoff sim $(CONFIG) leeson_rb --corner $(CORNER)
 
 leeson-tone: $(SIM_INPUTS)
-	signoff sim $(CONFIG) leeson_tone --corner $(CORNER)
+	VCO_RUNS=$(RUNS) signoff sim $(CONFIG) leeson_tone --corner $(CORNER)
 
 gmid:
 	$(PYTHON) gmid/gmid.py build/gmid
@@ -62,7 +66,7 @@ $(MODEL): model/dibcolpittsvco.va
 
 # fitted to the transistors at CORNER, with its parameters and its figures against them
 model: $(SIM_INPUTS)
-	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	VCO_RUNS=$(RUNS) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
 	@cat build/model/$(CORNER)/spec/model/$(CORNER)/command.log
 
 # 20 us of the compiled model with 50 fF straight on clk and a divider behind it, at ngspice's
@@ -71,16 +75,18 @@ model-pll: $(MODEL)
 	$(PYTHON) -m vco.model_pll --osdi $(MODEL) $(if $(CARD),--card $(CARD)) --out build/model/pll
 
 # SIGN-OFF
-test: setup pytest signoff
+# pytest and the configurations side by side, each one's output printed whole when it ends
+test: setup
+	$(MAKE) --no-print-directory -j $(words pytest $(SIGNOFF_RUNS)) --output-sync=target pytest $(SIGNOFF_RUNS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the limits files are included, not run
-signoff: $(SIM_INPUTS)
-	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+signoff: $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%: $(SIM_INPUTS)
+	signoff run signoff/$*.toml
 
 corners: signoff
 

@@ -29,6 +29,8 @@ save $nets
 
 * CORNER BAND AND CODE 0, AT BOTH ENDS OF THE TUNING RANGE
 * The output rails settle with a 50 ns time constant, so only 150 to 160 ns (24 cycles) is kept.
+* Peaks need no 2 ps step. At 8 ps the worst device read 1 mV higher than at 2 ps at ss_cold. The
+* run keeps points from 149.9 ns, so that the first one falls before the window.
 set codes = ( $&corner_band )
 if corner_band > 0
   set codes = ( $codes 0 )
@@ -38,7 +40,7 @@ foreach code $codes
     alterparam code = $code
     alterparam vtune_v = $v
     reset
-    tran 2p 160n 150n 2p
+    tran 8p 160n 149.9n 8p
     wrdata stress_code{$code}_vt{$v}.txt $nets
     destroy all
   end

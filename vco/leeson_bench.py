@@ -63,7 +63,9 @@ VB_FILTER = (f"{DUT}.xtank.xrva.*", f"{DUT}.xtank.xrvb.*", "rref")
 EXTRA = "rextra"
 
 BOLTZMANN = 1.380649e-23
-MAX_RUNS = 2
+# ngspice runs at once, each on one thread. Two under signoff, which shares the cores among its
+# benches. A make target that runs one bench alone sets VCO_RUNS to the cores it has.
+RUNS = int(os.environ.get("VCO_RUNS", "2"))
 FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
                      r"Timestep too small|no such command|is not a valid .* line|^Undefined parameter|"
                      r"Unable to open input file|Transient op|could not find a valid modelname|"
@@ -164,9 +166,9 @@ def run_ngspice(folder, name, text, environment=None):
     return log
 
 
-def run_all(setting, jobs):
-    """Simulate (name, text) pairs, two at a time, and return their logs by name."""
-    with ThreadPoolExecutor(max_workers=MAX_RUNS) as pool:
+def run_all(setting, jobs, runs=RUNS):
+    """Simulate (name, text) pairs, runs at a time, and return their logs by name."""
+    with ThreadPoolExecutor(max_workers=runs) as pool:
         futures = {name: pool.submit(simulate, setting, name, text) for name, text in jobs}
         return {name: future.result() for name, future in futures.items()}
 

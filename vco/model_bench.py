@@ -23,8 +23,10 @@ REFERENCE_STEP = 0.05   # V added to vref at the lock point
 HELD_OUT_VTUNES = tuple(round((low + high) / 2, 4) for low, high in zip(VTUNES, VTUNES[1:]))
 OTHER_CODE_VTUNES = (0.45, 0.95)
 STEP = 2e-12
+# The first pass from the operating point gives only the gates' means, never a frequency.
+OPERATING_POINT_STEP = 4e-12
 SETTLE = 14e-9
-STOP = 30e-9            # 20 cycles down to 1.25 GHz after SETTLE
+STOP = 25e-9            # 20 whole cycles down to 2.0 GHz after SETTLE
 # The output block's filtered rail settles over about 50 ns once the tank runs, so the clock's
 # duty, edges and the supply current are read from 150 ns.
 CLOCK_START = 150e-9
@@ -33,6 +35,10 @@ CLOCK_STOP = 160e-9
 RIPPLE = 0.02
 RIPPLE_START = 30e-9
 RIPPLE_STOP = 130e-9
+
+# Four transistor runs at once. The bench is the last that a sign-off run starts, as the other
+# benches end, and a fault runs it alone at three corners.
+RUNS = int(os.environ.get("VCO_RUNS", "4"))
 
 # MODEL RUNS
 MODEL_STEP = 1e-12
@@ -113,12 +119,12 @@ def pushing_supplies(supply):
 
 # TRANSISTORS
 
-def transistor_deck(setting, point, corner_supply, name, conditions="", stop=STOP, ripple=0.0):
+def transistor_deck(setting, point, corner_supply, name, conditions="", stop=STOP, ripple=0.0, step=STEP):
     supply = "{vdd}" if abs(point.supply - corner_supply) < 1e-6 else f"{point.supply:.6g}"
     return deck_text(setting, "model/tran.sp", {
         "NAME": name, "VTUNE": point.vtune, "CODE": point.code, "SUPPLY": supply, "IC": conditions,
         "REFERENCE": f"{point.reference:.6g}",
-        "STEP": f"{STEP:.6g}", "STOP": f"{stop:.6g}", "RIPPLE": f"{ripple:.6g}"})
+        "STEP": f"{step:.6g}", "STOP": f"{stop:.6g}", "RIPPLE": f"{ripple:.6g}"})
 
 
 def settled_conditions(run):
@@ -152,8 +158,9 @@ def edge_of(time, clk, supply, start, stop):
 
 def transistor_stage(setting, points, lock, supply):
     """Each point twice: from the operating point, then from the settled gate charge."""
-    run_all(setting, [(f"{point.name}_op", transistor_deck(setting, point, supply, f"{point.name}_op"))
-                      for point in points])
+    run_all(setting, [(f"{point.name}_op", transistor_deck(setting, point, supply, f"{point.name}_op",
+                                                           step=OPERATING_POINT_STEP))
+                      for point in points], RUNS)
     started = {point: read_run(setting, f"{point.name}_op") for point in points}
 
     # the lock point's two long runs start first
@@ -163,7 +170,7 @@ def transistor_stage(setting, points, lock, supply):
                                                     RIPPLE_STOP, RIPPLE))]
     jobs += [(point.name, transistor_deck(setting, point, supply, point.name, settled[point]))
              for point in points if point != lock]
-    run_all(setting, jobs)
+    run_all(setting, jobs, RUNS)
     runs = {point: read_run(setting, point.name, supply if point == lock else None) for point in points}
     error = max(abs(runs[point].means[gate] - started[point].op[gate]) for point in points for gate in GATES)
     table = read_wave(setting, f"{lock.name}_ripple")

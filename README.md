@@ -119,7 +119,7 @@ On a fresh machine these two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make main` | installs the Python packages, prints the tank figures (`make tank`) and runs the phase-noise estimate at typical (`make leeson`) |
-| `make test` | installs the Python packages, runs pytest, draws and extracts the core, and runs `signoff run` whole on each configuration in signoff/ |
+| `make test` | installs the Python packages, draws and extracts the core, and runs pytest and `signoff run` whole on each configuration in signoff/ side by side, printing each one's output when it ends |
 
 Other targets:
 
