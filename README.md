@@ -14,9 +14,10 @@ supply nor the regulated rail reaches them at the offsets that matter.
        │                                                     │ vco_out           │
  vref ─┤ vco_reg ── vreg ──┬── vco_tail ── sp, sn ──┐        │ PMOS followers,   │
        │ 5T OTA, PMOS pass,│   cascoded PMOS mirror,│        │ self-biased amp,  ├── clk (50 fF)
-       │ Miller, 124 pF    │   54 kHz filter, 1.2 mA│        │ inverter chain on │
-       │                   │   each, to a dummy when│        │ a filtered rail   │
- en ───┼───────────────────┼── en is low            │        └─────────┬─────────┘
+       │ Miller, 124 pF    │   54 kHz filter, 1.8 mA│        │ inverter chain on │
+       │                   │   each, to a dummy when│        │ a filtered rail,  │
+ en ───┼───────────────────┼── en is low            │        │ duty corrector    │
+       │                   │                        │        └─────────┬─────────┘
        │                   │                  vco_core (PMOS pair,     │ tp, tn
        │                   │                  C1/C2, varactors) ── tp, tn ── L to vss
  band0, band1 ── vco_tank (band bank switched from vreg, bias filters, R_b) ── vbpa..vbnb

@@ -13,11 +13,11 @@ two-bit band bank.
 | Block | Contents | Main sizes |
 |---|---|---|
 | vco_core | pair, dividers, coupling caps, varactors | pfet_01v8_lvt 300/0.35 um a side, C1 0.58 pF, C2 1.74 pF, 2 x 3.2 pF coupling and 2 x 250/0.5 um varactor a side |
-| vco_tank | band bank, varactor bias filters, R_b | band caps 0.27 and 0.54 pF with NMOS switches driven from vreg, 2 Mohm and 10 pF (8 kHz) filters, 2 Mohm R_b per gate |
-| vco_tail | reference, filtered mirror, cascodes, steering, dummy | 100 uA reference from vref, 1:12 mirror, 32 kohm and 92 pF gate filter (54 kHz), NMOS steering switches, the core's two in deep-n-well p-wells |
-| vco_reg | 5T OTA, PMOS pass, 7:6 divider, Miller compensation | pass pfet_01v8_lvt 480/0.35 um, 2 pF with 2 kohm, 0.2 mA minimum load, 124 pF of MOS decoupling |
-| vco_out | PMOS followers, self-biased amplifier, inverter chain with en | followers on vdd, amplifier and chain on rails filtered near 4 MHz |
-| vco_ind | lumped inductor | 1.6 nH with 2.41 ohm in series |
+| vco_tank | band bank, varactor bias filters, R_b | band caps 0.17 and 0.35 pF with NMOS switches driven from vreg, 2 Mohm and 10 pF (8 kHz) filters, 2 Mohm R_b per gate |
+| vco_tail | reference, filtered mirror, cascode bias, cascodes, steering, dummy | 100 uA standard-Vt reference from vref into 3.2 kohm, 1:18 mirror for 1.8 mA a side, 32 kohm and 92 pF gate filter (54 kHz), cascode bias a diode drop below vreg filtered near 28 kHz, NMOS steering switches in their own p-wells |
+| vco_reg | 5T OTA, PMOS pass, 7:6 divider, Miller compensation | pass pfet_01v8_lvt 640/0.35 um for 4.3 mA at 0.2 V of drop at ss_cold, 2 pF with 2 kohm, 0.2 mA minimum load, 124 pF of MOS decoupling |
+| vco_out | PMOS followers, self-biased amplifier, inverter chain with en, duty-cycle corrector | followers on vdd, amplifier and chain on rails filtered near 4 MHz, corrector loop near 10 MHz at tt |
+| vco_ind | lumped inductor | 1.6 nH with 2.41 ohm in series at 27 C (Q of 10 at 2.4 GHz), following the kit's metal 5 temperature coefficient, Q near 8.0 at 100 C |
 
 ## Varactor bias
 Each varactor is an inversion-mode nfet_01v8 with source and drain on vtune. Its gate is coupled to
@@ -46,6 +46,43 @@ doc/vco_core_layout.png is drawn from the GDS by layout/plot.py (`make layout-pl
 extraction (`make extract`) adds a metal 4 to metal 3 overlap capacitance across every MIM plate on
 top of the MIM device itself, about 4 percent of each capacitor. We keep it, so the extracted core
 may read slightly low in frequency.
+
+## Tail current and the hot inductor
+A spiral's loss follows its metal, so the inductor model's 2.41 ohm takes the temperature
+coefficient of the kit's metal 5 resistor (3.5e-3/K and -7.5e-7/K^2 about 27 C). At 100 C the loss
+is about 24 percent higher and Q falls to about 8.0. With the 1.2 mA sinks of the first build the
+core's margin row fell to 1.09 at ff_hot. We regained it with tail current rather than pair width,
+because a wider pair adds about 0.3 pF to each tank and code 0 had only about 0.1 pF of room at
+ff_hot.
+
+- The sinks carry 1.8 mA each, an 18:1 mirror of a 100 uA reference. The reference device is
+  standard-Vt, so that it stays saturated under the diode.
+- The cascode bias sits a diode drop below vreg, from a saturated NMOS sink, and is filtered near
+  28 kHz, so the mirror and cascodes keep their drain-source voltages when vreg moves and their
+  noise stays out of the sinks.
+- The regulator's pass device is 640 um wide, for about 4.3 mA at 0.2 V of drop at ss_cold.
+- The larger current and swing add about 200 fF of tank capacitance per mA, so the band capacitors
+  shrank from 0.27 and 0.54 pF to 0.17 and 0.35 pF. The tune bench prints the room left at the top
+  of the corner's band (room_ff).
+
+The sinks' current still follows the reference resistor's corner and the reference device's Vgs,
+because the resistor sees only about 0.35 V. This is not repaired in this build.
+
+## Duty-cycle corrector
+Over mismatch the output path's offsets set the duty's spread. At ss_cold the amplifier's input
+pairs and the first inverter gave a sigma of about 1.5 points (doc/failures.md). vco_out therefore
+carries a corrector. A 1.5 ns low-pass of clk is compared with half of the chain's rail, an
+integrator holds the error, and its output steers a small current out of one of the amplifier's
+AC-coupled inputs or the other, which moves their bias apart. The loop crosses over near 10 MHz
+at tt and settles in about 100 ns at ss_cold and 40 ns at ff_hot. An activity detector shorts the
+integrator and cuts its output while the clock is still, so an operating point with a static clock
+cannot leave it at a rail. The corrector's own input pair is 8/2 um, about 0.12 points of duty per
+sigma of its offset.
+
+The duty bench reads 150 to 160 ns, after the corrector and the output rails have settled, at an
+8 ps step. Duty is a ratio of edge times, and at ss_cold and ff_hot the 8 ps run read within 0.015
+points of a 2 ps run (single duty runs on commit 28c4f24's circuit, schematic output block,
+extracted core).
 
 ## Device voltages
 Every 1.8 V device that the tank swing reaches must stay within 1.98 V, the highest supply, across
@@ -113,37 +150,54 @@ model/dibcolpittsvco.va is the model that a PLL designer simulates in place of t
 has the IP's ports and compiles with OpenVAF (`make model`, build/model/dibcolpittsvco.osdi). Its
 equations, one section each in the source, are these.
 
-- The tank capacitance is C = C_fixed + b0 C_band0 + b1 C_band1 + C_a s(Vtune - V_a) + C_b s(Vtune - V_b),
-  where s(x) = (1 - tanh(x / w)) / 2 is each varactor section's share of its step and b0, b1 are the
-  band pins read at half the supply. The two sections stand for the gates biased from vref and
-  from vreg.
-- f0 = 1 / (2 pi sqrt(L C)) + k1 (vdd - V_fit) + k2 (vdd - V_fit)^2, with L the inductor model's
-  1.6 nH and V_fit the corner's supply. The capacitances are therefore those seen through 1.6 nH.
+- The parts of the tank capacitance are P = C_fixed + b0 C_band0 + b1 C_band1 + C_a s(Vtune - V_a) +
+  C_b s(Vtune - V_b), where s(x) = (1 - tanh(x / w)) / 2 is each varactor section's share of its
+  step and b0, b1 are the band pins read at half the supply. The two sections stand for the gates
+  biased from vref and from vreg, so each midpoint moves with vref by its bias node's gain,
+  V_a = V_a0 + g_a (vref - 1.2) and likewise V_b.
+- The parts do not add exactly, so C = P + c (P - C_centre)^2, a curvature about the corner's own
+  capacitance.
+- f0 = 1 / (2 pi sqrt(L C)) + k1 (vdd - V_fit) + k2 (vdd - V_fit)^2 + k_ref (vref - 1.2), with L
+  the inductor model's 1.6 nH and V_fit the corner's supply. The capacitances are therefore those
+  seen through 1.6 nH, and k_ref carries the rest of vref's reach, such as the tail current.
 - The phase is integrated on an internal node with ddt at 2 pi f0, held at zero in the operating
   point. The tank nodes tank_i and tank_q carry twice the envelope times its cosine and sine.
 - The envelope follows en through a first-order lag of 7 ns toward A0 + a1 (Vtune - 0.7) +
   a2 (Vtune - 0.7)^2, the tank's peak on each side.
-- clk is the filtered rail (40 ns, as the output block's rail) times a smooth step that is high
-  while cos(phase - shift) is above cos(pi D), so its duty is D and its 10 to 90 percent edge is
-  the fitted transition. The shift is 2 pi f0 d (vdd - rail), the ripple delay d.
+- The clock source is the filtered rail (40 ns, as the output block's rail) times a smooth step
+  that is high while cos(phase - shift) is above cos(pi D), so its duty is D and its 10 to 90
+  percent edge is the fitted transition. The shift is 2 pi f0 d (vdd - rail), the ripple delay d.
+- clk is driven from that source through an output resistance, written as a current so that the
+  model has no voltage branch on clk. The resistance and the source's own edge are fitted together
+  to the transistors' 10 to 90 and 50 to 90 percent rise times into 50 fF. With an ideal voltage
+  and 50 fF straight on clk, ngspice's default integration stopped with "Timestep too small"
+  within microseconds.
 - vdd draws the fitted supply current.
 
 The model carries no phase noise, no load on vtune or vref, no dependence of the amplitude on vdd
-and no band-switching transient. Its start-up lag is a fixed 7 ns, not fitted, which puts 90
-percent of the amplitude 16 ns after en, as the startup bench's figure at tt does.
+and no band-switching transient. Its supply current is the same whether en is high or low. Its
+start-up lag is a fixed 7 ns, not fitted. `make model-pll` runs the compiled model for 20 us with
+50 fF straight on clk and an XSPICE divider behind it at ngspice's default settings, and compares
+its cycle count with f0 t from its own equation. A pytest case runs the same for 2 us.
 
 ### Fit
 The model bench (`python3 -m vco.model_bench`, in CI at every corner) runs the whole IP, with the
 extracted core, at nine tuning voltages from 0.2 to 1.2 V on the corner's band, at 1.62, 1.80 and
-1.98 V at Vtune 0.7 V, and on every other code at 0.7 V. Each point runs once from its operating
-point and then from the settled varactor gate charge, as the pushing bench does. The lock point's
-settled run goes on to 160 ns for the clock's duty, edge and the supply current, and a second run
-there carries 20 mV at 50 MHz on both supplies.
+1.98 V at Vtune 0.7 V, on every other code at 0.7 V, and with vref at 1.25 V at Vtune 0.7 V. Each
+point runs once from its operating point and then from the settled varactor gate charge, as the
+pushing bench does. The first run gives only the gates' means, so it runs at a 4 ps step, and the
+settled one at 2 ps. The lock point's settled run goes on to 160 ns for the clock's duty, edge and
+the supply current, and a second run there carries 20 mV at 50 MHz on both supplies. The bench
+also runs points that the fit never sees: Vtune midway between the nine fitted points on the
+corner's band, and 0.45 and 0.95 V on each of the other three codes.
 
 - The varactor law is fitted to the band's nine frequencies. The three capacitances are solved
   for exactly at each trial of the midpoints and width, and the search runs over those three.
-- The band capacitances come from the four codes at 0.7 V, with the varactors' share taken from
-  the law, and C_fixed is set so that the corner's own band keeps its fitted capacitance exactly.
+- The band capacitances and the curvature come from the four codes at 0.7 V with the band's
+  nine points, fitted together with the varactor law, and C_fixed is set so that the corner's own
+  band keeps its fitted capacitance exactly.
+- The vref gains of the two midpoints are those of the two bias nodes between the runs at vref
+  1.20 and 1.25 V, and k_ref takes the rest of the frequency step between them.
 - Pushing is the parabola through the three supplies, and the amplitude a parabola through the
   band's nine amplitudes.
 - The ripple delay is set so that the model's clock carries the same phase modulation at 50 MHz
@@ -157,7 +211,10 @@ amplitude, duty and ripple modulation beside the transistors' ones, with every f
 It writes the corner's model card (a .model line) into its run folder. The row model_agreement
 compares the model's frequency at Vtune 0.7 V with the settled transistor run there. Note that
 this point is among those fitted, so the row bounds the fit's residual there and the compiled
-model's arithmetic, and f_err_worst_pct gives the largest error over every transistor point.
+model's arithmetic, and f_err_worst_pct gives the largest error over every fitted point. The row
+model_heldout holds the model within 0.5 percent at the points that the fit never sees. The
+curvature's form was chosen after the held-out error of the earlier law was seen (doc/failures.md),
+so those points steered the model's form, although none of them enters the fit.
 
 ### Figures of the fit
 These come from the CI run of commit 483fdcd (whole IP, core extracted with merged fingers, the
@@ -189,7 +246,7 @@ limit.
 | The specification says | Built | Reason | Cost |
 |---|---|---|---|
 | a cascoded NMOS tail mirror | a cascoded PMOS mirror from vreg, feeding a PMOS pair whose inductors return to vss | with NMOS devices and the inductors on vreg, the tank common mode followed vreg and the varactor gates followed it through the coupling capacitors, about 500 MHz/V. With the tanks at 0 V DC, vreg reaches the frequency only through the tail and the 8 kHz bias filters | the pair's sources sit near 0.5 V, so the steering switches are NMOS and the output followers are PMOS |
-| a tail gate filter with a corner near 5 MHz | 32 kohm and 92 pF (eight 100/20 um lvt MOS capacitors to vreg), a corner near 54 kHz | at 5 MHz the filter passed the reference diode's and the resistor's noise at 1 MHz offset, times the 1:12 mirror ratio, and the tail term alone gave -99 dBc/Hz | about 16,000 um2 of gate area, and a time constant of 2.9 us, so the tail current settles about 15 us after power-up. Start-up from en does not wait on it, because the tail runs whatever en is |
+| a tail gate filter with a corner near 5 MHz | 32 kohm and 92 pF (eight 100/20 um lvt MOS capacitors to vreg), a corner near 54 kHz | at 5 MHz the filter passed the reference diode's and the resistor's noise at 1 MHz offset, times the mirror ratio (then 1:12), and the tail term alone gave -99 dBc/Hz | about 16,000 um2 of gate area, and a time constant of 2.9 us, so the tail current settles about 15 us after power-up. Start-up from en does not wait on it, because the tail runs whatever en is |
 
 Other changes from the architecture note:
 - The varactor is split into two sections per side on the vref and vreg biases, so vco_core has
