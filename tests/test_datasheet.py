@@ -36,10 +36,28 @@ def test_garbled_values_fail(name):
         datasheet.read_values(CASES / name)
 
 
-@pytest.mark.parametrize("name", ["values_twice.csv", "values_units.csv"])
+def test_mismatch_bounds_at_every_corner():
+    values = datasheet.read_values(CASES / "values_corners.csv")
+    summary = datasheet.summarize(values)["duty_mismatch"]
+    assert (summary.least, summary.typical, summary.greatest) == (47.5, 50.25, 52.5)
+    assert [datasheet.corner_of(where) for where in summary.wheres] == ["ss_cold", "tt", "ff_hot"]
+    assert datasheet.bounds_by_corner(values, "duty_mismatch") == {
+        "ss_cold": (47.5, 52.5), "tt": (49, 51.5), "ff_hot": (48, 50)}
+
+
+@pytest.mark.parametrize("name", ["values_twice.csv", "values_units.csv", "values_bounds_mixed.csv",
+                                  "values_bounds_three.csv"])
 def test_inconsistent_rows_fail(name):
     with pytest.raises(DatasheetError):
         datasheet.summarize(datasheet.read_values(CASES / name))
+
+
+def test_corner_without_two_bounds_fails():
+    values = datasheet.read_values(CASES / "values_bounds_mixed.csv")
+    with pytest.raises(DatasheetError, match="ss_cold"):
+        datasheet.bounds_by_corner(values, "duty_mismatch")
+    with pytest.raises(DatasheetError, match="no duty"):
+        datasheet.bounds_by_corner(values, "duty")
 
 
 def test_log_without_figure_fails(tmp_path):
@@ -121,3 +139,10 @@ def test_reference_text_without_the_figure_fails(tmp_path):
     logs = {"tt": datasheet.printed(tmp_path / "tt.log", "the model bench")}
     with pytest.raises(DatasheetError, match="prints no dfdvref_mhz_per_v"):
         datasheet.reference_text(logs, ["tt"], "extracted")
+
+
+def test_example_paths_read_from_the_checkout(tmp_path):
+    assert datasheet.in_checkout(ROOT / "build" / "model" / "dibcolpittsvco.osdi") == \
+        f"{datasheet.CHECKOUT}/build/model/dibcolpittsvco.osdi"
+    with pytest.raises(DatasheetError, match="outside the project"):
+        datasheet.in_checkout(tmp_path / "card.spice")

@@ -21,6 +21,8 @@ from vco.wrdata import DataError, read_table
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = Path(__file__).with_name("datasheet.md.in")
 TYPICAL = "tt"
+# where the datasheet's examples place the project, since ngspice wants absolute paths
+CHECKOUT = "/path/to/dibcolpittsvco"
 FIELDS = ["row", "where", "value", "unit", "netlist"]
 RECORD_FIELDS = ["code", "vtune_v", "f_ghz", "kvco_mhz_per_v"]
 RIPPLE_FIELDS = ["offset_mhz", "level_dbc"]
@@ -199,9 +201,17 @@ class Summary:
     greatest: float
 
 
+def corner_of(where):
+    """The corner of a place in values.csv, which a mismatch row writes as 'tt, 3sigma of 20 samples'."""
+    return where.split(",")[0].strip()
+
+
 def summarize(values, typical=TYPICAL):
-    """Least, typical and greatest value of each row. A row whose values share one place, as a
-    mismatch row's two three-sigma bounds do, takes their mean as typical."""
+    """Least, typical and greatest value of each row.
+
+    A mismatch row gives two three-sigma bounds at each of its places. Its typical value is the mean
+    of the bounds at the typical corner, or at its only place.
+    """
     grouped = {}
     for value in values:
         grouped.setdefault(value.row, []).append(value)
@@ -210,18 +220,38 @@ def summarize(values, typical=TYPICAL):
         units = sorted({value.unit for value in group})
         if len(units) > 1:
             raise DatasheetError(f"row {row} is given in {' and '.join(units)}")
-        wheres = list(dict.fromkeys(value.where for value in group))
-        numbers = [value.value for value in group]
-        if len(wheres) == 1 and len(group) > 1:
-            if len(group) != 2:
-                raise DatasheetError(f"row {row} has {len(group)} values at {wheres[0]}, where two bounds are expected")
-            middle = sum(numbers) / 2
-        elif len(wheres) != len(group):
-            raise DatasheetError(f"row {row} has two values at one corner")
+        places = {}
+        for value in group:
+            places.setdefault(value.where, []).append(value.value)
+        counts = {len(numbers) for numbers in places.values()}
+        if len(counts) > 1:
+            raise DatasheetError(f"row {row} has two values at one corner and one at another")
+        count = counts.pop()
+        if count > 2:
+            raise DatasheetError(f"row {row} has {count} values at one place, where two bounds are expected")
+        if count == 2 and len(places) == 1:
+            middle = sum(next(iter(places.values()))) / 2
+        elif count == 2:
+            middle = next((sum(numbers) / 2 for where, numbers in places.items() if corner_of(where) == typical), None)
         else:
-            middle = next((value.value for value in group if value.where == typical), None)
-        summaries[row] = Summary(row, units[0], tuple(wheres), min(numbers), middle, max(numbers))
+            middle = places[typical][0] if typical in places else None
+        numbers = [value.value for value in group]
+        summaries[row] = Summary(row, units[0], tuple(places), min(numbers), middle, max(numbers))
     return summaries
+
+
+def bounds_by_corner(values, row):
+    """{corner: (lower, upper)} of a mismatch row's three-sigma bounds."""
+    found = {}
+    for value in values:
+        if value.row == row:
+            found.setdefault(corner_of(value.where), []).append(value.value)
+    if not found:
+        raise DatasheetError(f"values.csv has no {row} row")
+    odd = [corner for corner, numbers in found.items() if len(numbers) != 2]
+    if odd:
+        raise DatasheetError(f"row {row} has no two three-sigma bounds at {', '.join(odd)}")
+    return {corner: (min(numbers), max(numbers)) for corner, numbers in found.items()}
 
 
 def number(value):
@@ -331,7 +361,8 @@ def characteristics(values, config, views, report):
         rows.append([spec["name"], spec.get("about", ""),
                      number(summary.least) if several else "", number(summary.typical),
                      number(summary.greatest) if several else "", summary.unit, limit_text(spec),
-                     ", ".join(summary.wheres), views.of_figure(spec["figure"])])
+                     ("; " if any("," in where for where in summary.wheres) else ", ").join(summary.wheres),
+                     views.of_figure(spec["figure"])])
     header = ["Row", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Ran at", "View"]
     return table(header, rows), missing
 
@@ -625,36 +656,46 @@ def regloop_plot(plots, run, corners, view):
     return plots.save(figure, "regloop", view)
 
 
-def mismatch_plot(plots, run, config, summaries, view):
+def mismatch_plot(plots, run, config, values, view):
+    """One histogram of the sampled figure at each corner of the first row with samples."""
     sampled = [spec for spec in config.get("spec", []) if spec.get("samples")]
     if not sampled:
         raise DatasheetError("the configuration has no row with mismatch samples")
     spec = sampled[0]
     bench, figure_name = spec["figure"].split(".")
-    folders = sorted((run / "spec" / bench).glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
-    if len(folders) != spec["samples"]:
-        raise DatasheetError(f"{run / 'spec' / bench}: {len(folders)} sample runs, where {spec['name']} has "
-                             f"{spec['samples']}; they are written by signoff run")
-    duties = np.array([printed(folder / "run.log", f"the {bench} bench of signoff run")[figure_name]
-                       for folder in folders])
-    if spec["name"] not in summaries:
-        raise DatasheetError(f"values.csv has no {spec['name']} row")
-    bounds = summaries[spec["name"]]
-    figure, axis = plots.pyplot.subplots(figsize=(6.5, 3.2))
-    axis.hist(duties, bins=np.arange(math.floor(duties.min() * 4) / 4, duties.max() + 0.5, 0.25),
-              color="C0", edgecolor="white")
+    bounds = bounds_by_corner(values, spec["name"])
+    corners = spec.get("corners", [TYPICAL])
+    missing = [corner for corner in corners if corner not in bounds]
+    if missing:
+        raise DatasheetError(f"values.csv has no three-sigma bounds of {spec['name']} at {', '.join(missing)}")
+    samples = {}
+    for corner in corners:
+        folders = sorted((run / "spec" / bench).glob(f"{corner}_sample_*"),
+                         key=lambda path: int(path.name.rsplit("_", 1)[1]))
+        if len(folders) != spec["samples"]:
+            raise DatasheetError(f"{run / 'spec' / bench}: {len(folders)} sample runs at {corner}, where "
+                                 f"{spec['name']} has {spec['samples']}; they are written by signoff run")
+        samples[corner] = np.array([printed(folder / "run.log", f"the {bench} bench of signoff run")[figure_name]
+                                    for folder in folders])
+    every = np.concatenate(list(samples.values()))
     limits = [limit for limit in (spec.get("min"), spec.get("max")) if limit is not None]
-    for index, limit in enumerate(limits):
-        axis.axvline(limit, color="r", linestyle="--", linewidth=1, label="limit" if index == 0 else None)
-    for index, bound in enumerate((bounds.least, bounds.greatest)):
-        axis.axvline(bound, color="C1", linestyle=":", linewidth=1, label="three sigma" if index == 0 else None)
-    axis.set_xlabel("duty cycle (%)")
-    axis.set_ylabel("samples")
-    axis.set_title(f"{bounds.wheres[0]}: mean {duties.mean():.2f} %, three sigma {bounds.least:.2f} to "
-                   f"{bounds.greatest:.2f} %")
-    axis.legend(loc="upper left")
+    low = math.floor(min(every.min(), *limits) - 0.5)
+    high = math.ceil(max(every.max(), *limits) + 0.5)
+    figure, axes = plots.pyplot.subplots(len(corners), 1, figsize=(6.5, 1.2 + 1.3 * len(corners)), sharex=True,
+                                         squeeze=False)
+    for axis, corner in zip(axes[:, 0], corners):
+        axis.hist(samples[corner], bins=np.arange(low, high + 0.25, 0.25), color="C0", edgecolor="white")
+        for index, limit in enumerate(limits):
+            axis.axvline(limit, color="r", linestyle="--", linewidth=1, label="limit" if index == 0 else None)
+        for index, bound in enumerate(bounds[corner]):
+            axis.axvline(bound, color="C1", linestyle=":", linewidth=1, label="three sigma" if index == 0 else None)
+        axis.set_ylabel("samples")
+        axis.set_title(f"{corner}: mean {samples[corner].mean():.2f} %, three sigma {bounds[corner][0]:.2f} to "
+                       f"{bounds[corner][1]:.2f} %", fontsize=9)
+    axes[0, 0].legend(loc="upper left", fontsize=8)
+    axes[-1, 0].set_xlabel("duty cycle (%)")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    return plots.save(figure, "duty_mismatch", view), duties
+    return plots.save(figure, "duty_mismatch", view), samples
 
 
 # LAYOUT
@@ -766,7 +807,8 @@ def curves(run, records, out, plots, load):
     duty = duty_plot(plots, run.folder, list(corners), run.bench_view("duty"))
     ripple, sidebands = ripple_plot(plots, run.folder, records, run.bench_view("ripple"))
     regloop = regloop_plot(plots, run.folder, list(corners), run.bench_view("regloop"))
-    mismatch, duties = mismatch_plot(plots, run.folder, config, summarize(run.values), run.bench_view("duty"))
+    mismatch, samples = mismatch_plot(plots, run.folder, config, run.values, run.bench_view("duty"))
+    sample_count = len(next(iter(samples.values())))
     text = "\n\n".join([
         figure_block(tuning, out, "Tuning curves",
                      f"Frequency against Vtune for every band code at each corner, from the model with the card "
@@ -794,8 +836,9 @@ def curves(run, records, out, plots, load):
                      f"Loop gain of the regulator by Tian's two-injection method, with the core enabled (solid) and "
                      f"disabled (dashed), at each corner. {source(run.bench_view('regloop'))}"),
         figure_block(mismatch, out, "Duty over mismatch",
-                     f"The clock's duty in each of the {len(duties)} mismatch samples at {TYPICAL}, with the "
-                     f"three-sigma bounds that signoff took from them. {source(run.bench_view('duty'))}"),
+                     f"The clock's duty in each of the {sample_count} mismatch samples at "
+                     f"{', '.join(samples)}, with the three-sigma bounds that signoff took from them at each corner. "
+                     f"{source(run.bench_view('duty'))}"),
     ])
     return text, codes
 
@@ -842,9 +885,10 @@ def use_section(run, load):
     includes += [library["schematic"].format(cell=cell) for cell in library.get("cells", [])]
     netlist_example = [f".include {path}" for path in includes]
     netlist_example += [f"X1 {' '.join(ports)} {name}", f"Cload clk 0 {load * 1e15:g}f"]
-    model_example = [f".include {(run.folder / 'spec' / 'model' / TYPICAL / f'{name}_{TYPICAL}.spice').resolve()}",
+    card = run.folder / "spec" / "model" / TYPICAL / f"{name}_{TYPICAL}.spice"
+    model_example = [f".include {in_checkout(card)}",
                      f"N1 {' '.join(ports)} {cards[TYPICAL][0]}", f"Cload clk 0 {load * 1e15:g}f",
-                     ".control", f"pre_osdi {(ROOT / osdi[0]).resolve()}", "tran 1p 100n", ".endc"]
+                     ".control", f"pre_osdi {in_checkout(ROOT / osdi[0])}", "tran 1p 100n", ".endc"]
     extracted = [cell for cell in config.get("cell", []) if cell.get("extracted")]
     if defaults:
         names = defaults[0] if len(defaults) == 1 else f"{', '.join(defaults[:-1])} and {defaults[-1]}"
@@ -862,17 +906,24 @@ def use_section(run, load):
             "model_defaults": model_defaults, "model_parameters": model_parameters(cards, list(corners))}
 
 
+def in_checkout(path):
+    """An absolute path as it reads in a checkout at CHECKOUT."""
+    try:
+        return f"{CHECKOUT}/{Path(path).resolve().relative_to(ROOT).as_posix()}"
+    except ValueError:
+        raise DatasheetError(f"{path} is outside the project, so its path in a checkout is unknown") from None
+
+
 def not_run_section(runs, unmeasured):
     lines = []
     main = runs[0]
+    every = [corner["name"] for corner in main.config.get("corner", [])]
     for spec in main.config.get("spec", []):
-        if spec.get("corners"):
+        if spec.get("corners") and set(spec["corners"]) < set(every):
             lines.append(f"- {spec['name']} ran at {', '.join(spec['corners'])} only: {spec.get('reason', '')}.")
-    summaries = summarize(main.values)
-    sampled = [spec["name"] for spec in main.config.get("spec", []) if spec.get("samples")]
-    wheres = sorted({summaries[name].wheres[0] for name in sampled if name in summaries})
-    lines.append(f"- Mismatch was sampled for {', '.join(sampled) or 'no row'} alone"
-                 + (f" ({'; '.join(wheres)})." if wheres else "."))
+    sampled = [f"{spec['name']} ({spec['samples']} samples at each of {', '.join(spec.get('corners', [TYPICAL]))})"
+               for spec in main.config.get("spec", []) if spec.get("samples")]
+    lines.append(f"- Mismatch was sampled for {', '.join(sampled) or 'no row'} alone.")
     for run in runs:
         lines += [f"- {text}" for text in unmeasured[run.name].values()]
         lines += [f"- signoff did not run {entry} of {run.name}." for entry in run.report["not_run"]]
@@ -901,7 +952,7 @@ def build(args):
               "name": run.name, "run_name": args.run_name, "signoff_version": run.report["version"],
               "verdict": run.report["verdict"], "core_verdict": core.report["verdict"],
               "diagram": block_diagram(ROOT / "README.md"), "pins": ports_table(ROOT / "README.md"),
-              "lock_vtune": f"{model_fit.LOCK_VTUNE:g} V",
+              "lock_vtune": f"{model_fit.LOCK_VTUNE:g} V", "checkout": CHECKOUT,
               "tuning_range": f"{spec_limit(run.config, 'tuning_low', 'max'):.2f} to "
                               f"{spec_limit(run.config, 'tuning_high', 'min'):.2f} GHz"}
     conditions, load = conditions_tables(run)
