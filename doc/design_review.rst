@@ -137,3 +137,80 @@ schematics.
      - minor
      - not repaired in this build. No row covers it
      - none yet
+
+Review of the drawn core and the model
+--------------------------------------
+
+The landed build with the drawn core and the model was read again, its CI rerun on a clean clone,
+and single benches rerun at the corners and conditions that CI did not run. Its cases are
+repaired in the build with the duty corrector and the 1.8 mA tail. Unless a row names another
+run, its figures are from the CI run of commit ee500e1 named in the README's results table, with
+the core extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 36 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The duty row drew its 20 mismatch samples at tt alone. At ss_cold the same seeds gave a
+       three-sigma bound of 42.3 % (nominal 47.6 %, sigma 1.64 points)
+     - serious
+     - the locked row samples tt, ss_cold and ff_hot. vco_out has a duty-cycle corrector that
+       integrates the clock's mean against half the chain's rail and steers the amplifier's input
+       bias, which trims the offsets of the input pairs and the first inverter
+     - duty_mismatch at every corner: three sigma 49.2 to 51.3 % at tt, 49.0 to 52.3 % at ss_cold
+       and 48.8 to 49.5 % at ff_hot, nominal 49.2 to 50.8 % (built)
+   * - The inductor's 2.41 ohm did not follow temperature. With the metal 5 coefficient the core's
+       margin row read 1.09 at ff_hot against its 1.3, and the amplitude at Vtune 0.2 V fell to
+       0.19 V
+     - serious
+     - vco_ind carries the kit's metal 5 coefficient about 27 C (Q near 8.0 at 100 C), the sinks
+       carry 1.8 mA, the pass device is 640 um wide, and the band capacitors shrank to 0.17 and
+       0.35 pF
+     - core_gneg_margin at every corner (1.305 worst, at ff_hot, on ideal 1.8 mA bench sinks), and
+       ``make crossings`` rerun on this circuit (doc/crossings.md, 0.28 V of amplitude and 20 ns of
+       start-up at ff with high R and C) (built)
+   * - model_agreement read Vtune 0.7 V on the corner's band, a point that the model is fitted to,
+       so it bounded the fit's residual and not the model's prediction
+     - moderate
+     - a project row on points that the fit never sees: Vtune midway between the fitted points on
+       the corner's band, and 0.45 and 0.95 V on each other code. The model's tank law gained a
+       curvature about the corner's capacitance, chosen after the held-out error of the old law
+       was seen
+     - model_heldout at every corner (0.18 % worst, ss_cold, code 3 at 0.95 V) (built)
+   * - Regaining the margin by a wider pair would add about 0.3 pF a tank, past the room at the top
+       of code 0, and more tail current needed a larger pass device
+     - serious
+     - tail current (1.8 mA a side) with the pass device sized for 4.3 mA at 0.2 V of drop at
+       ss_cold, and smaller band capacitors to keep the band's top
+     - tuning_high at every corner (2.538 GHz worst, ff_hot), the room at the top that the tune
+       bench prints (82, 143 and 75 fF at tt, ss_cold and ff_hot), and power (10.25 mW at tt). At
+       ff, 100 C, 1.98 V with high R and C no band reaches 2.50 GHz (2.4925 GHz, 15 fF short, in
+       ``make crossings``). That crossing is open in signoff/pending and is not repaired here
+   * - The model's clk was an ideal voltage. With 50 fF straight on it and an XSPICE divider behind
+       it, ngspice's default integration stopped with "Timestep too small" at the clk branch
+     - serious for its users
+     - clk is a source behind an output resistance, fitted with the source's edge to the
+       transistors' 10 to 90 and 50 to 90 % rise times into 50 fF (731 ohm at tt)
+     - a pytest case that runs the compiled model for 2 us with 50 fF on clk and a divider, in CI,
+       and ``make model-pll`` for 20 us with the tt card of that CI run (outside CI): it ran to the
+       end, 47,062 cycles, 9e-7 cycles from f0 t against the 1e-4 allowed
+   * - The model ignored vref, which biases varactor section a, section b through vreg, and the
+       tail's reference
+     - moderate
+     - one more transistor point a corner with vref at 1.25 V. The model moves each section's
+       midpoint with its bias node's gain and carries the rest as a slope. The datasheet states
+       df/dvref, how the model is loaded (``pre_osdi`` with an absolute path) and that ngspice
+       only warns on a misspelled card parameter
+     - the model bench prints df/dvref of the transistors and the model at every corner (-751,
+       -845 and -614 MHz/V at tt, ss_cold and ff_hot, equal within 0.01 MHz/V), and the model bench,
+       the model records and ``make model-pll`` stop on an unrecognized card parameter (built)
+   * - On a clean clone with an empty HOME, ``make main`` stopped at the phase-noise bench, because
+       the configuration loads the compiled model and only the sign-off target built it
+     - serious
+     - every target that simulates through the configuration builds the extracted core and the
+       compiled model first
+     - .ci/run runs ``make main`` on its clean checkout before ``make test`` (built)

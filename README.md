@@ -44,7 +44,7 @@ corner's model card, and the design notes give its equations and fit.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 483fdcd, with an
+Every figure below comes from one run of `.ci/run` on a clean clone of commit ee500e1, with an
 empty HOME, on 2026-12-22 (`signoff run` on both configurations in signoff/). The core was drawn,
 extracted by Magic and simulated with its parallel fingers merged, and the other four blocks ran
 on their schematics with estimated wire loads. Worst is the worst value over the corners tt (tt,
@@ -52,57 +52,68 @@ on their schematics with estimated wire loads. Worst is the worst value over the
 100 C, low R and C, code 0). Phase-noise figures are estimates from .noise. signoff's status
 column reads "met on the schematic" for every row of dibcolpittsvco, and its notes name vco_reg,
 vco_tail, vco_tank and vco_out as simulated from their SPICE netlists. The run ended SIGNOFF PASS
-for both dibcolpittsvco and vco_core, with nothing pending. The whole of `.ci/run` took 16 min
-29 s on 8 cores. The transistor figures equal those of the CI run of commit aac45d0, because the
-circuits did not change.
+for both dibcolpittsvco and vco_core. The whole of `.ci/run` took 19 min 29 s on 8 cores (142 CPU
+minutes), of which the dibcolpittsvco run's rows took 853 s and its faults 231 s.
 
 | Row | Figure | Limit | Worst (where) | Status | View |
 |---|---|---|---|---|---|
-| tuning_low | tune.f_lo_ghz | at most 2.30 GHz | 2.199 GHz (ff_hot) | met | core extracted |
-| tuning_high | tune.f_hi_ghz | at least 2.50 GHz | 2.565 GHz (ff_hot) | met | core extracted |
-| phase_noise | leeson.pn_1m_dbc | at most -108 dBc/Hz | -114.7 dBc/Hz (tt) | met | core extracted |
-| fom (stretch) | leeson.fom_dbc | at most -172 dBc/Hz, tt | -175.9 dBc/Hz | met | core extracted |
-| pushing | pushing.df_mhz | at most 2 MHz | 0.21 MHz (tt) | met | core extracted |
-| supply_spur | ripple.spur_dbc | at most -45 dBc, tt | -53.6 dBc | met | core extracted |
-| power | power.pvdd_mw | at most 12 mW, tt | 8.07 mW | met | core extracted |
-| startup | startup.t90_ns | at most 300 ns | 17.0 ns (ff_hot) | met | core extracted |
-| duty | duty.duty_pct | 45 to 55 % | 47.6 % (ss_cold), 51.3 % at most | met | core extracted |
-| duty_mismatch | duty.duty_pct, 3 sigma of 20 samples | 45 to 55 % | 48.6 to 53.5 % (tt) | met | core extracted |
-| function_typical | top.f_ghz | 2.30 to 2.50 GHz, tt | 2.365 GHz | met | core extracted |
-| function | top.swing_pct | at least 90 % | 94.6 % (ff_hot) | met | core extracted |
-| regulator_phase_margin | regloop.pm_deg | at least 45 deg | 68.6 deg (ff_hot) | met | core extracted |
-| regulator_gain_margin | regloop.gm_db | at least 10 dB | 19.4 dB (ff_hot) | met | core extracted |
+| tuning_low | tune.f_lo_ghz | at most 2.30 GHz | 2.188 GHz (ff_hot) | met | core extracted |
+| tuning_high | tune.f_hi_ghz | at least 2.50 GHz | 2.538 GHz (ff_hot) | met | core extracted |
+| phase_noise | leeson.pn_1m_dbc | at most -108 dBc/Hz | -116.1 dBc/Hz (ss_cold) | met | core extracted |
+| fom (stretch) | leeson.fom_dbc | at most -172 dBc/Hz, tt | -177.0 dBc/Hz | met | core extracted |
+| pushing | pushing.df_mhz | at most 2 MHz | 0.54 MHz (ss_cold) | met | core extracted |
+| supply_spur | ripple.spur_dbc | at most -45 dBc, tt | -57.2 dBc | met | core extracted |
+| power | power.pvdd_mw | at most 12 mW, tt | 10.25 mW | met | core extracted |
+| startup | startup.t90_ns | at most 300 ns | 14.0 ns (ff_hot) | met | core extracted |
+| duty | duty.duty_pct | 45 to 55 % | 49.2 % (ff_hot), 50.8 % at most | met | core extracted |
+| duty_mismatch | duty.duty_pct, 3 sigma of 20 samples at each corner | 45 to 55 % | 48.8 (ff_hot) to 52.3 % (ss_cold) | met | core extracted |
+| function_typical | top.f_ghz | 2.30 to 2.50 GHz, tt | 2.358 GHz | met | core extracted |
+| function | top.swing_pct | at least 90 % | 92.4 % (ss_cold) | met | core extracted |
+| regulator_phase_margin | regloop.pm_deg | at least 45 deg | 70.8 deg (ff_hot) | met | core extracted |
+| regulator_gain_margin | regloop.gm_db | at least 10 dB | 19.0 dB (ff_hot) | met | core extracted |
 | converter_startup | selfbias.i_ratio | 0.9 to 1.1 | 1.000 | met | schematic (vco_out alone) |
-| model_agreement | model.f_err_pct | at most 1 % | 0.0072 % (ss_cold) | met | model against core extracted |
+| model_agreement | model.f_err_pct | at most 1 % | 0.013 % (ss_cold) | met | model against core extracted |
 
 The project adds rows of its own:
 
 | Row | Figure | Limit | Worst (where) | Status | View |
 |---|---|---|---|---|---|
-| device_stress | stress.vmax_v | at most 1.98 V | 1.781 V (tt) | met | core extracted |
-| vreg_sensitivity | leeson.k_vreg_worst_mhz_per_v | at most 100 MHz/V | 46.3 MHz/V (tt) | met | core extracted |
+| device_stress | stress.vmax_v | at most 1.98 V | 1.906 V (ss_cold) | met | core extracted |
+| vreg_sensitivity | leeson.k_vreg_worst_mhz_per_v | at most 100 MHz/V | 28.4 MHz/V (ss_cold) | met | core extracted |
 | rb_term_check | leeson_rb.extra_rb_error_vt07_db | at most 1 dB, tt | 0.000005 dB | met | core extracted |
-| tone_fm_check | leeson_tone.tone_error_db | at most 1 dB, tt | 0.44 dB | met | core extracted |
-| band_order | model.band_step_min_pct | at least 1 % | 2.69 % (ff_hot) | met | model |
-| core_gneg_margin (vco_core) | core.gneg_margin | at least 1.3 | 1.319 (ff_hot) | met | core extracted |
+| tone_fm_check | leeson_tone.tone_error_db | at most 1 dB, tt | 0.22 dB | met | core extracted |
+| band_order | model.band_step_min_pct | at least 1 % | 1.72 % (ff_hot) | met | model |
+| model_heldout | model.f_err_heldout_pct | at most 0.5 % | 0.18 % (ss_cold, code 3 at 0.95 V) | met | model against core extracted |
+| core_gneg_margin (vco_core) | core.gneg_margin | at least 1.3 | 1.305 (ff_hot) | met | core extracted |
+
+The duty row's three-sigma bounds are 49.2 to 51.3 % at tt, 49.0 to 52.3 % at ss_cold and 48.8
+to 49.5 % at ff_hot. The tune bench leaves 82 fF of tank capacitance at the top of the corner's
+band at tt, 143 fF at ss_cold and 75 fF at ff_hot. The core's margin row biases the core with
+ideal 1.8 mA sinks, not with the tail's own current at each corner.
 
 The core has zero DRC errors in KLayout's deck and Magic's full rules and matches its schematic in
 LVS, in 268 x 73 um (19,513 um2). The planted faults were each caught: band_cap_typo (a band0
-capacitor typed ten times too wide) by function_typical, band1_cap_typo (a band1 capacitor's side
-typed 6.4 um for 16.4 um, seen only on codes that no corner runs) by band_order through the model,
-coupling_cap_typo (the core's coupling capacitors typed 4 um wide in the schematic) by LVS, and
-missing_c2_via3 (a via row left out of the layout) by LVS. signoff/pending is empty.
+capacitor typed ten times too wide, which stops the oscillation on code 1) by function_typical,
+band1_cap_typo (a band1 capacitor's side typed 3.2 um for 13.2 um, seen only on codes that no
+corner runs) by band_order through the model, coupling_cap_typo (the core's coupling capacitors
+typed 4 um wide in the schematic) by LVS, and missing_c2_via3 (a via row left out of the layout)
+by LVS.
+
+signoff/pending holds one open item, outside the sign-off corners. At the crossing of ff, 100 C,
+1.98 V with high R and C, no band reaches 2.50 GHz (2.4925 GHz on code 0, `make crossings`), so
+the specification's tuning row is missed there (doc/crossings.md).
 
 The model_agreement point, Vtune 0.7 V on the corner's band, is one of the points that the model
-is fitted to, so the row bounds the fit's residual there and the compiled model's arithmetic. Over
-every fitted point the largest error is 0.21 % (tt, code 3), and the model's band ends lie within
-0.6 % of the tune bench's at every code and corner (doc/design.md).
+is fitted to, so the row bounds the fit's residual there. model_heldout holds the model at points
+that the fit never sees: Vtune midway between the fitted points on the corner's band, and 0.45 and
+0.95 V on the other three codes. The model's band ends lie within 0.51 % of the tune bench's at
+every code and corner (doc/design.md).
 
 ![The core's layout](doc/vco_core_layout.png)
 
 Runs outside CI are recorded in the design notes: the crossings of the specification's ranges in
-doc/crossings.md, and the settled varactor gates and 20 mismatch samples of the whole IP's
-frequency and swing in doc/design.md.
+doc/crossings.md (rerun on this circuit), and the settled varactor gates and 20 mismatch samples
+of the whole IP's frequency and swing in doc/design.md (on the 1.2 mA circuit, not rerun).
 
 The IP has no clocked logic, and none is asked for before the PLL exists. en and band[1:0] are
 static CMOS inputs, so there is no logic bench, no logic flow and no logic fault.
@@ -127,7 +138,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make tank L=1.6n Q=10 C1=1p C2=1p` | Colpitts negative resistance gm/(w^2 C1 C2), its margin over the series loss that the C1-C2 branch sees, the frequency from L, Cv and the series C1-C2, and the cross-coupled conductance. GM= and CV= override the design point |
-| `make leeson CORNER=tt` | every phase-noise term at Vtune 0.2, 0.7 and 1.2 V, the total and the figure of merit, each an estimate from .noise |
+| `make leeson CORNER=tt` | every phase-noise term at Vtune 0.2, 0.7 and 1.2 V, the total and the figure of merit, each an estimate from .noise. It runs RUNS ngspice processes at once, one a core by default |
 | `make leeson-check` | the phase-noise bench with one extra resistor of known value on a varactor gate, whose term must appear at the predicted level |
 | `make leeson-tone` | a 20 MHz tone on a varactor gate, its FM sideband against the one that the bench's sensitivity predicts |
 | `make gmid` | gm/ID tables of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at typical, in build/gmid |
@@ -140,6 +151,7 @@ Other targets:
 | `make mismatch` | 20 fixed-seed samples of the whole IP's frequency and swing at tt |
 | `make limits` | copies the locked limits into signoff/ |
 | `make model CORNER=tt` | compiles the Verilog-A model with OpenVAF, fits it to the transistors at the corner and prints its parameters and its figures beside the transistors' ones |
+| `make model-pll CARD=...` | 20 us of the compiled model with 50 fF straight on clk and an XSPICE divider behind it, at ngspice's default settings, its cycle count against f0 t from its own equation |
 | `make model-tuning` | the model's tuning curve of every band with its Kvco, in 0.05 V steps, at tt, ss_cold and ff_hot, from the sign-off run's fitted cards, in build/model/records |
 | `make model-ripple` | a 2 us record of the model's clock with 20 mV at 50 MHz on vdd, and its spectrum, at tt |
 | `make datasheet` | doc/datasheet.md and its plots from the sign-off run and the model's records |

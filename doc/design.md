@@ -108,7 +108,10 @@ with for microseconds. The swing pulls each gate's mean a few millivolts off its
 charge has moved, and a frequency read within the first few hundred nanoseconds differs from the
 settled one. `make settle` starts the gates from their operating point, measures each gate's mean
 over the tune bench's window, moves its starting charge by the error, and repeats twice, on the
-corner's band. These figures come from that run on the circuit of commit 20799ea (core extracted).
+corner's band. These figures come from that run on the circuit of commit 20799ea (core extracted,
+1.2 mA sinks). It was not rerun on the 1.8 mA circuit. The model bench and the pushing bench
+settle their own runs, and the tune bench's choice to start from the operating point rests on
+this older record.
 
 | Corner | Vtune | gate offset at the start | f settled minus f from the operating point |
 |---|---|---|---|
@@ -126,9 +129,10 @@ charge, which leaves every gate's mean within 0.2 mV of its bias. The model's ag
 also at 0.7 V, and its bench must start the same way.
 
 ## Mismatch
-The duty row carries the sign-off's 20 mismatch samples. To see whether the pair's matching and
+The duty row carries the sign-off's 20 mismatch samples at each corner. To see whether the pair's matching and
 the two sides' tanks matter anywhere else, `make mismatch` runs the same 20 fixed seeds through the
-top bench at tt, on the circuit of commit 20799ea (core extracted with merged fingers). The
+top bench at tt, on the circuit of commit 20799ea (core extracted with merged fingers, 1.2 mA
+sinks, before the duty corrector). It was not rerun on this circuit. The
 frequency at Vtune 0.7 V spreads with a sigma of 1.5 MHz (three sigma 2.361 to 2.370 GHz), the
 clock's swing with a sigma of 0.04 points (three sigma 94.8 to 95.1 percent) and the tank
 amplitude with a sigma of 2.9 mV. None comes near a limit, so no row is added. Note that the
@@ -174,8 +178,8 @@ equations, one section each in the source, are these.
   within microseconds.
 - vdd draws the fitted supply current.
 
-The model carries no phase noise, no load on vtune or vref, no dependence of the amplitude on vdd
-and no band-switching transient. Its supply current is the same whether en is high or low. Its
+The model carries no phase noise, draws no current from vtune or vref, and has no dependence of
+the amplitude on vdd and no band-switching transient. Its supply current is the same whether en is high or low. Its
 start-up lag is a fixed 7 ns, not fitted. `make model-pll` runs the compiled model for 20 us with
 50 fF straight on clk and an XSPICE divider behind it at ngspice's default settings, and compares
 its cycle count with f0 t from its own equation. A pytest case runs the same for 2 us.
@@ -217,27 +221,31 @@ curvature's form was chosen after the held-out error of the earlier law was seen
 so those points steered the model's form, although none of them enters the fit.
 
 ### Figures of the fit
-These come from the CI run of commit 483fdcd (whole IP, core extracted with merged fingers, the
+These come from the CI run of commit ee500e1 (whole IP, core extracted with merged fingers, the
 other blocks on their schematics), from the model bench at each corner on its own band.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| transistors' f at Vtune 0.7 V, settled (GHz) | 2.36172 | 2.38568 | 2.34229 |
-| model's f there (GHz) | 2.36168 | 2.38550 | 2.34218 |
-| f_err_pct, the row model_agreement (%) | 0.0016 | 0.0072 | 0.0050 |
-| largest error over every transistor point (%) | 0.21, code 3 | 0.12, code 3 | 0.09, code 2 |
-| model's Kvco at 0.7 V, and its peak (MHz/V) | 744, 745 | 865, 881 | 604, 637 |
-| model's pushing over 1.62 to 1.98 V (MHz) | 0.21 | 0.10 | 0.22 |
-| clock PM at 50 MHz, transistors' clock and tank (dBc) | -51.8, -63.3 | -46.1, -66.4 | -54.9, -66.9 |
-| smallest step between codes, the row band_order (%) | 3.46 | 4.23 | 2.69 |
+| transistors' f at Vtune 0.7 V, settled (GHz) | 2.35293 | 2.38802 | 2.32835 |
+| model's f there (GHz) | 2.35317 | 2.38833 | 2.32826 |
+| f_err_pct, the row model_agreement (%) | 0.010 | 0.013 | 0.004 |
+| largest error over every fitted point (%) | 0.010, code 1 | 0.017, code 1 | 0.010, code 0 |
+| largest error at the held-out points, the row model_heldout (%) | 0.023, code 0 at 0.45 V | 0.181, code 3 at 0.95 V | 0.141, code 3 at 0.95 V |
+| df/dvref at Vtune 0.7 V, transistors and model (MHz/V) | -751.0, -751.0 | -845.3, -845.3 | -614.3, -614.3 |
+| model's Kvco at 0.7 V, and its peak (MHz/V) | 599, 605 | 639, 654 | 569, 588 |
+| model's pushing over 1.62 to 1.98 V (MHz) | 0.18 | 0.53 | 0.12 |
+| clock PM at 50 MHz, transistors' clock and tank (dBc) | -55.4, -70.0 | -50.5, -68.7 | -57.7, -73.9 |
+| smallest step between codes, the row band_order (%) | 2.07 | 2.45 | 1.72 |
 
-The other codes are fitted from one point each, so we compare the model's band ends with the tune
-bench's eight transistor frequencies from the same run. The largest differences are 0.59 percent
-at tt (code 0 at 1.2 V), 0.42 percent at ss_cold (code 0 at 1.2 V) and 0.50 percent at ff_hot
-(code 3 at 1.2 V). The corner's own band agrees within 0.01 percent at both ends at every
-corner. The transistors' clock
-carries about 10 dB more phase modulation from the ripple than the tank does at every corner, so
-the output block's followers, not the tank's pushing, set the clock's supply spur.
+The df/dvref of the model equals the transistors' at the lock point, because the vref point is
+fitted. The largest held-out errors are on code 3, the code furthest from the corner's band, at
+0.95 V. We also compare the model's band ends with the tune bench's eight transistor frequencies
+from the same run. The largest differences are 0.20 percent at tt (code 3 at 1.2 V), 0.51 percent
+at ss_cold (code 3 at 1.2 V) and 0.12 percent at ff_hot (code 3 at 0.2 V). Note that these ends
+lie outside the held-out points, so the model is less sure at the far codes' ends than the
+held-out row shows. The transistors' clock carries 15 to 18 dB more phase modulation from the
+ripple than the tank does at every corner, so the output block's followers, not the tank's
+pushing, set the clock's supply spur.
 
 ## Departures from the specification's circuit text
 Two departures from the specification's description of the blocks are accepted. Neither changes a
@@ -263,21 +271,23 @@ Other changes from the architecture note:
 
 ## Budgets against the build
 The architecture's budgets are design targets, not rows. The first cut's column is read from the
-leeson and regloop logs of the CI run of commit 12d3e87 (schematic), and the drawn core's from the
-same logs of the run named in the README's results table (core extracted), both at tt.
+leeson and regloop logs of the CI run of commit 12d3e87 (schematic, 1.2 mA sinks), and this
+build's from the same logs of the CI run of commit ee500e1 (core extracted, 1.8 mA sinks), both
+at tt.
 
-| Budget | Target | First cut | Drawn core |
+| Budget | Target | First cut | This build |
 |---|---|---|---|
-| core negative conductance over tank loss | 2.5 | 1.6 to 2.0 (gneg times rp, Vtune 0.2 to 1.2 V) | 1.58 to 1.99 |
-| tail noise per sink at 1 MHz | 30 pA/rtHz | 16 pA/rtHz | 14 pA/rtHz |
-| df/dI of the tail | 20 MHz/mA | 29 to 128 MHz/mA, largest at Vtune 1.2 V | 26 to 118 MHz/mA |
-| frequency against vreg | 15 MHz/V | 6 to 43 MHz/V | 4 to 46 MHz/V |
-| regulator phase margin | 60 degrees | 72 degrees | 72 degrees |
+| core negative conductance over tank loss | 2.5 | 1.6 to 2.0 (gneg times rp, Vtune 0.2 to 1.2 V) | 1.96 to 2.45 |
+| tail noise per sink at 1 MHz | 30 pA/rtHz | 16 pA/rtHz | 18 pA/rtHz |
+| df/dI of the tail | 20 MHz/mA | 29 to 128 MHz/mA, largest at Vtune 1.2 V | 43 to 96 MHz/mA |
+| frequency against vreg | 15 MHz/V | 6 to 43 MHz/V | 3 to 16 MHz/V |
+| regulator phase margin | 60 degrees | 72 degrees | 75 degrees |
 
-The core's own row, on the core with bench bias, reads 1.50 at tt, 1.60 at ss_cold and 1.32 at
-ff_hot against the 2.0 that the architecture set at the extremes.
+The core's own row, on the core with bench bias at 1.8 mA, reads 1.85 at tt, 2.16 at ss_cold and
+1.31 at ff_hot, where the inductor is hottest, against the 2.0 that the architecture set at the
+extremes.
 
 The df/dI and vreg sensitivities come from the amplitude. A change of tail current changes the
 swing, and the swing moves the mean voltage of the floating varactor gates and the average
-varactor capacitance. The phase-noise row still holds with about 6 dB to spare at the worst
-corner and Vtune, so these are left for the polishing step.
+varactor capacitance. The phase-noise row holds with 8 dB to spare at the worst corner and Vtune
+(ss_cold), so these are left for the polishing step.
