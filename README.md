@@ -53,7 +53,10 @@ on their schematics with estimated wire loads. Worst is the worst value over the
 column reads "met on the schematic" for every row of dibcolpittsvco, and its notes name vco_reg,
 vco_tail, vco_tank and vco_out as simulated from their SPICE netlists. The run ended SIGNOFF PASS
 for both dibcolpittsvco and vco_core. The whole of `.ci/run` took 19 min 29 s on 8 cores (142 CPU
-minutes), of which the dibcolpittsvco run's rows took 853 s and its faults 231 s.
+minutes), of which the dibcolpittsvco run's rows took 853 s and its faults 231 s. A second run on a
+clean clone of commit a91704d, which changes only the datasheet generator and documents, gave the
+same values.csv for both configurations in 23 min 9 s (170 CPU minutes, rows 1054 s, faults 252 s),
+and `make datasheet` there rewrote the committed datasheet unchanged.
 
 | Row | Figure | Limit | Worst (where) | Status | View |
 |---|---|---|---|---|---|

@@ -245,3 +245,25 @@ because `signoff sim` of the leeson bench needs the compiled model that the conf
 and only the sign-off target built it. CI ran only `make test`, which builds the model first. Every
 target that runs `signoff sim` on the configuration now builds the extracted core and the model,
 and .ci/run runs `make main` on its clean checkout before `make test`.
+
+## CI over its 30 minutes
+With mismatch at three corners, CI took 39 min 18 s on a clean clone of commit 28c4f24, with two
+other simulations sharing the machine. Single runs at tt, several at once, showed where the time
+went: each of the 63 duty runs took about 67 s, most of it at a 2 ps step waiting 150 ns for the
+duty corrector and the output rails, and the model bench took 480 s. The model bench also starts last among the rows, and the
+band1 fault reruns it at three corners after every row has ended, so it sat twice on the critical
+path. Duty and stress now run at an 8 ps step, because neither reads a frequency (duty moved by at
+most 0.015 points and stress by 1 mV against 2 ps, at ss_cold and ff_hot). The model bench runs
+its first pass from the operating point at 4 ps, since that pass gives only the gates' means,
+stops its fit runs at 25 ns, and runs four transistor points at once. make main's phase-noise run
+takes every core, and pytest and the two configurations run side by side. The CI run of commit
+ee500e1 took 19 min 29 s with the same rows, corners and samples. The first stress run at 8 ps
+failed in its post, because the first saved point fell 4 ps after the window's start, so the run
+now keeps points from 149.9 ns.
+
+## Datasheet stopped on mismatch at three corners
+make datasheet stopped with "row duty_mismatch has two values at one corner" on the CI run of
+commit ee500e1, because the generator took every mismatch row to have its two three-sigma bounds
+at tt alone. It now reads two bounds at each corner, takes the typical value from tt's, and plots
+one histogram a corner. Its model example also named the CI clone's own folder, so the paths are
+now written under a named checkout.
