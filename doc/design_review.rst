@@ -143,8 +143,9 @@ Review of the drawn core and the model
 
 The landed build with the drawn core and the model was read again, its CI rerun on a clean clone,
 and single benches rerun at the corners and conditions that CI did not run. Its cases are
-repaired in the build with the duty corrector and the 1.8 mA tail. Unless a row names another
-run, its figures are from the CI run of commit ee500e1 named in the README's results table, with
+repaired in the build with the duty corrector and the 1.8 mA tail. The failing cases' figures come
+from single runs on commit 4d037cc, before the repair. Unless a row names another run, the figures
+in the last column are from the CI run of commit ee500e1 named in the README's results table, with
 the core extracted and the other blocks on their schematics.
 
 .. list-table::

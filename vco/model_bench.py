@@ -36,7 +36,7 @@ RIPPLE = 0.02
 RIPPLE_START = 30e-9
 RIPPLE_STOP = 130e-9
 
-# Four transistor runs at once. The bench is the last that a sign-off run starts, as the other
+# Four transistor runs at once. The bench is among the last that a sign-off run starts, as the other
 # benches end, and a fault runs it alone at three corners.
 RUNS = int(os.environ.get("VCO_RUNS", "4"))
 
