@@ -13,7 +13,7 @@ MODEL := build/model/dibcolpittsvco.osdi
 SIM_INPUTS := extract $(MODEL)
 RUN := build/signoff/dibcolpittsvco
 RECORDS := build/model/records
-RECORD_CORNERS := tt ss_cold ff_hot
+RECORD_CORNERS := tt ss_cold ff_hot ff_high_rc
 RUN_NAME ?= sign-off run of commit $(shell git rev-parse --short HEAD)
 # ngspice runs at once inside a command bench that a target runs alone
 RUNS ?= $(shell nproc)
@@ -96,23 +96,29 @@ limits:
 # OUTSIDE CI
 SWEEPS := sweeps/sweeps.toml
 JOBS ?= 4
-CROSSING_BENCHES := regloop selfbias top startup tune stress
-BAND_BENCHES := regloop top startup tune stress
+CROSSING_BENCHES := regloop selfbias top startup tune stress tail tailloop tailstart
+BAND_BENCHES := regloop top startup tune stress tail
+CORE_SWEEPS := sweeps/core_sweeps.toml
 
 # varactor gates started from the operating point against their settled charge
 settle: $(SIM_INPUTS)
 	signoff sim $(SWEEPS) settle --corner tt,ff_hot -j $(JOBS) --out build/settle
 
 # slow and hot, fast and cold, fast and hot at low supply, and passives against transistors, each on
-# the band that covers there, with the phase noise at the weakest one. A missed row is recorded
-# rather than stopping the rest.
+# the band that covers there, with the core's margin at each and the phase noise at the weakest one.
+# ff with high R and C is a sign-off corner, and is run here as well so that the record is whole. A
+# missed row is recorded rather than stopping the rest.
 crossings: $(SIM_INPUTS)
 	-signoff sim $(CONFIG) $(BAND_BENCHES) --corner ss_cold --at temp=100 --at band=0 --samples 0 -j $(JOBS) --out build/crossings/ss_hot
-	-signoff sim $(CONFIG) selfbias --corner ss_cold --at temp=100 --samples 0 -j $(JOBS) --out build/crossings/ss_hot_selfbias
+	-signoff sim $(CONFIG) selfbias tailloop tailstart --corner ss_cold --at temp=100 --samples 0 -j $(JOBS) --out build/crossings/ss_hot_bias
+	-signoff sim $(CORE_SWEEPS) core --corner ss_cold,tt,ff_hot --at temp=100 --at band=0 --samples 0 -j $(JOBS) --out build/crossings/hot_core
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=0 --samples 0 -j $(JOBS) --out build/crossings/ff_cold
+	-signoff sim $(CORE_SWEEPS) core --corner ff_hot --at temp=0 --samples 0 -j $(JOBS) --out build/crossings/ff_cold_core
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --samples 0 -j $(JOBS) --out build/crossings/ff_hot_low
+	-signoff sim $(CORE_SWEEPS) core --corner ff_hot --at vdd=1.62 --samples 0 -j $(JOBS) --out build/crossings/ff_hot_low_core
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_low_rc --samples 0 -j $(JOBS) --out build/crossings/ss_low_rc
-	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) leeson --corner ff_high_rc --samples 0 -j $(JOBS) --out build/crossings/ff_high_rc
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) leeson --corner ff_high_rc --samples 0 -j $(JOBS) --out build/crossings/ff_high_rc
+	-signoff sim $(CORE_SWEEPS) core --corner ss_low_rc,ff_high_rc --samples 0 -j $(JOBS) --out build/crossings/rc_core
 
 # 20 fixed-seed samples of the whole IP's frequency and swing at tt
 mismatch: $(SIM_INPUTS)

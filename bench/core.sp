@@ -3,6 +3,7 @@
 .include $ROOT/netlist/vco_ind.spice
 .include $ROOT/netlist/vco_tank.spice
 .include $ROOT/netlist/vco_out.spice
+.include $ROOT/netlist/vco_tail.spice
 
 * THE CORE AND THE TANK IT DRIVES
 Xcore tp tn sp sn vbpa vbna vbpb vbnb vtune 0 vco_core
@@ -13,12 +14,11 @@ Xindn tn 0 vco_ind
 Cload clk 0 50f
 
 * BENCH BIAS
-* The tail is a pair of 1.8 mA sources, its design value, with the cascoded mirror's output
-* resistance at tt beside them (20 kohm with the pair's sources at 0.6 V).
-Itailp 0 sp 1.8m
-Rtailp sp 0 20k
-Itailn 0 sn 1.8m
-Rtailn sn 0 20k
+* The tail is the vco_tail schematic on a stiff vreg, so each corner sees the current that its own
+* reference delivers there.
+Xtail vdd 0 vreg en spt snt vco_tail
+Vsp spt sp 0
+Vsn snt sn 0
 Vsupply vdd_src 0 {supply}
 Rsupply vdd_src vdd 0.2
 Vreg vreg_src 0 1.4
@@ -73,6 +73,7 @@ let gmp = 0
 let gmn = 0
 let carrier = 0
 let loss = 0
+let itail = 0
 
 foreach vtune 0.2 0.7 1.2
   alterparam vtune_v = $vtune
@@ -87,6 +88,7 @@ foreach vtune 0.2 0.7 1.2
     set vt = vt12
   end
   op
+  let const.itail = (i(vsp) + i(vsn)) / 2
 
 * GM OF EACH DEVICE, DRIVING ITS GATE WITH ITS DRAIN AND SOURCE AT AC GROUND
   alter iac acmag = 0
@@ -147,6 +149,8 @@ foreach vtune 0.2 0.7 1.2
   echo "gneg_ms_$vt = $&gneg_ms"
   echo "gloss_ms_$vt = $&gloss_ms"
   echo "gneg_margin_$vt = $&margin"
+  let itail_ma = const.itail * 1e3
+  echo "i_tail_ma_$vt = $&itail_ma"
   destroy all
 end
 

@@ -2,7 +2,8 @@
 .param supply_low={1.62 + 0} supply_corner={vdd} supply_high={1.98 + 0} level=0
 .param supply={level == 0 ? supply_low : (level == 1 ? supply_corner : supply_high)}
 .param ripple=0 vtune_v=0.7 code={band} en_init={supply} en_at=1
-.param ic_pa=1.2 ic_na=1.2 ic_pb=1.4 ic_nb=1.4 ic_ba=1.2 ic_bb=1.4
+.param ic_pa=1.2 ic_na=1.2 ic_pb=1.3 ic_nb=1.3 ic_ba=1.2 ic_bb=1.3
+.csparam corner_supply={vdd}
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f
@@ -27,7 +28,19 @@ let mean = vector(4)
 let found = 0
 let settled = 0
 
-foreach level 0 1 2
+
+* RUNS
+* A corner at either end of the supply range has its own supply among the two ends, so it is not
+* run twice. The 1 ps pass, which shows that the step does not move f, is run at the typical supply.
+set levels = ( 0 2 )
+if corner_supply > 1.621 and corner_supply < 1.979
+  set levels = ( 0 1 2 )
+end
+set passes = ( 0 1 )
+if corner_supply = 1.8
+  set passes = ( 0 1 2 )
+end
+foreach level $levels
   alterparam level = $level
   reset
 
@@ -45,7 +58,7 @@ foreach level 0 1 2
   let ic = op
 
 * FIRST RUN, THEN THE 2 PS AND 1 PS RUNS FROM THE SETTLED CHARGE
-  foreach pass 0 1 2
+  foreach pass $passes
     let ic_pa = const.ic[0]
     let ic_na = const.ic[1]
     let ic_pb = const.ic[2]
@@ -91,20 +104,35 @@ foreach level 0 1 2
 end
 
 * MOVEMENT OVER THE SUPPLY RANGE, LARGEST MINUS SMALLEST
-if found = 6
+let expected = 2
+if corner_supply > 1.621 and corner_supply < 1.979
+  let expected = 3
+else
+  if corner_supply < 1.7
+    let f[1] = f[0]
+  else
+    let f[1] = f[2]
+  end
+end
+if corner_supply = 1.8
+  let expected = 2 * expected
+end
+if found = expected
   let f_low_ghz = f[0] / 1e9
   let f_corner_ghz = f[1] / 1e9
   let f_high_ghz = f[2] / 1e9
   let df_mhz = (vecmax(f[0,2]) - vecmin(f[0,2])) / 1e6
-  let df_half_mhz = (vecmax(f[3,5]) - vecmin(f[3,5])) / 1e6
-  let step_error_mhz = df_half_mhz - df_mhz
   echo "f_low_ghz = $&f_low_ghz"
   echo "f_corner_ghz = $&f_corner_ghz"
   echo "f_high_ghz = $&f_high_ghz"
   echo "df_mhz = $&df_mhz"
-  echo "df_half_mhz = $&df_half_mhz"
-  echo "step_error_mhz = $&step_error_mhz"
   echo "gate_error_mv = $&settled"
+  if corner_supply = 1.8
+    let df_half_mhz = (vecmax(f[3,5]) - vecmin(f[3,5])) / 1e6
+    let step_error_mhz = df_half_mhz - df_mhz
+    echo "df_half_mhz = $&df_half_mhz"
+    echo "step_error_mhz = $&step_error_mhz"
+  end
 end
 .endc
 .end

@@ -1,6 +1,6 @@
 * settle: frequency with the varactor gates at their operating point and at their settled charge
 .param supply={vdd} ripple=0 vtune_v=0.7 code={band} en_init={vdd} en_at=1
-.param ic_pa=1.2 ic_na=1.2 ic_pb=1.4 ic_nb=1.4 ic_ba=1.2 ic_bb=1.4
+.param ic_pa=1.2 ic_na=1.2 ic_pb=1.3 ic_nb=1.3 ic_ba=1.2 ic_bb=1.3
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f

@@ -1,5 +1,6 @@
 * top: whole IP at vtune 0.7 V on the corner's band
 .param supply={vdd} ripple=0 vtune_v=0.7 code={band} en_init={vdd} en_at=1
+.csparam corner_supply={vdd}
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f
@@ -59,15 +60,23 @@ if t20 > t0
 end
 
 * HALF-STEP RERUN
-tran 1p 160n 0 1p
-let tank = v(xdut.xopen.tp) - v(xdut.xopen.tn)
-meas tran h0 when tank=0 rise=1 td=150n
-meas tran h20 when tank=0 rise=21 td=150n
-if h20 > h0
-  let f_half = 20 / (h20 - h0) / 1e9
-  let df_half_mhz = 1000 * (tran1.f_full - f_half)
-  echo "f_half_ghz = $&f_half"
-  echo "df_half_mhz = $&df_half_mhz"
+* One case of the bench is rerun at 1 ps, at the typical supply, to show that the step does not
+* move the frequency. It doubled the bench's time when every corner ran it.
+let measured = 0
+if t20 > t0
+  let measured = 1
+end
+if corner_supply = 1.8 and measured = 1
+  tran 1p 160n 0 1p
+  let tank = v(xdut.xopen.tp) - v(xdut.xopen.tn)
+  meas tran h0 when tank=0 rise=1 td=150n
+  meas tran h20 when tank=0 rise=21 td=150n
+  if h20 > h0
+    let f_half = 20 / (h20 - h0) / 1e9
+    let df_half_mhz = 1000 * (tran1.f_full - f_half)
+    echo "f_half_ghz = $&f_half"
+    echo "df_half_mhz = $&df_half_mhz"
+  end
 end
 .endc
 .end

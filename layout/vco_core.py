@@ -13,6 +13,7 @@ METALS = ["li", "m1", "m2", "m3", "m4", "m5"]
 CUTS = [("mcon", 0.17, 0.19, 0.06), ("via1", 0.15, 0.17, 0.085), ("via2", 0.20, 0.20, 0.085),
         ("via3", 0.20, 0.20, 0.09), ("via4", 0.80, 0.80, 0.31)]
 GRID = 0.005
+C1, C2 = 14.2, 24.7                  # MIM sides (um), as in netlist/vco_core.spice
 
 
 class Canvas:
@@ -173,14 +174,14 @@ def left_half(c):
     w_a = pmos_half(c.place(x_b - 1.27 - 12.72, 0), dummy=True)
     assert abs(w_a - 12.72) < 1e-6
     assert abs(pmos_half(c.place(x_b, H, 1, -1), dummy=False) - w_b) < 1e-6
-    # C1p: tp over sp; plate stretched down for the via3 row to C2p's top plate
-    mim(c, -46, -4.5, 17, 17, to_m5=True)
-    c.rect("m3", -46.2, -5.9, -28.8, -4.5)
-    # C2p: sp over vss; top plate up to C1p's plate; bottom plate down to the vss bus
-    mim(c, -46, -37, 29.5, 29.5)
-    c.rect("m4", -45.8, -7.5, -29.2, -5.1)
-    c.cuts("via3", -45.8, -5.9, -29.2, -5.1)
-    c.rect("m3", -46.2, -44.5, -16.3, -37)
+    # C1p: tp over sp, right edge at x -29; plate stretched down for the via3 row to C2p's top plate
+    mim(c, -29 - C1, -4.5, C1, C1, to_m5=True)
+    c.rect("m3", -29.2 - C1, -5.9, -28.8, -4.5)
+    # C2p: sp over vss, top edge at y -7.5; top plate up to C1p's plate; bottom plate down to the vss bus
+    mim(c, -46, -7.5 - C2, C2, C2)
+    c.rect("m4", -28.8 - C1, -7.5, -29.2, -5.1)
+    c.cuts("via3", -28.8 - C1, -5.9, -29.2, -5.1)
+    c.rect("m3", -46.2, -44.5, -45.8 + C2, -7.5 - C2)
     # coupling caps (tp over vbpX) and their varactors below
     for name, x0 in (("vbpb", -91), ("vbpa", -134)):
         mim(c, x0, -15, 40, 40, to_m5=True)

@@ -8,7 +8,7 @@ Xopen vdd vss vref vtune en band0 band1 clk vreg vreg vdd dibcolpittsvco_open
 * block's supply on vddout, so that the phase-noise bench can take the core's power apart
 .subckt dibcolpittsvco_open vdd vss vref vtune en band0 band1 clk vreg vsense vddout
 Xreg vdd vss vref vreg vsense vco_reg
-Xtail vdd vss vref vreg en sp sn vco_tail
+Xtail vdd vss vreg en sp sn vco_tail
 Xcore tp tn sp sn vbpa vbna vbpb vbnb vtune vss vco_core
 Xtank tp tn vbpa vbna vbpb vbnb vref vreg band0 band1 vdd vss vco_tank
 Xout vddout vss tp tn en clk vco_out

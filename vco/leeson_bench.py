@@ -59,7 +59,7 @@ VARACTOR = f"{DUT}.xcore.*.msky130_fd_pr__nfet_01v8"
 PAIR = f"{DUT}.xcore.*.msky130_fd_pr__pfet_01v8_lvt"
 TANK_LOSS = (f"{DUT}.xindp.*", f"{DUT}.xindn.*", VARACTOR, f"{DUT}.xtank.xms*", f"{DUT}.xtank.xro*")
 BIAS_RESISTOR = {gate: f"{DUT}.xtank.xrb{gate[2:]}.*" for gate in GATES}
-VB_FILTER = (f"{DUT}.xtank.xrva.*", f"{DUT}.xtank.xrvb.*", "rref")
+VB_FILTER = (f"{DUT}.xtank.xrva.*", f"{DUT}.xtank.xrvb.*", f"{DUT}.xtank.xrd*", "rref")
 EXTRA = "rextra"
 
 BOLTZMANN = 1.380649e-23

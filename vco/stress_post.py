@@ -29,7 +29,7 @@ BLOCKS = {
         "vref": "vref", "vreg": "xdut.vreg", "band0": "band0", "band1": "band1", "vdd": "vdd",
         "vss": None}),
     "vco_tail": ("xdut.xopen.xtail", {
-        "vdd": "vdd", "vss": None, "vref": "vref", "vreg": "xdut.vreg", "en": "en",
+        "vdd": "vdd", "vss": None, "vreg": "xdut.vreg", "en": "en",
         "sp": "xdut.xopen.sp", "sn": "xdut.xopen.sn"}),
     "vco_out": ("xdut.xopen.xout", {
         "vdd": "vdd", "vss": None, "tp": "xdut.xopen.tp", "tn": "xdut.xopen.tn", "en": "en",

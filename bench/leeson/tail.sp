@@ -9,7 +9,7 @@
 * impedance is far above what the pair's sources present, so the held outputs carry the same
 * noise current as the core does. vreg is a stiff source at its operating-point voltage, which
 * leaves the regulator's noise to the vreg term, whose sensitivity run moves the tail with vreg.
-Xtail vdd 0 vref vreg en tailp tailn vco_tail
+Xtail vdd 0 vreg en tailp tailn vco_tail
 Vprobep tailp 0 @SP@
 Vproben tailn 0 @SN@
 Vreg vreg 0 @VREG@

@@ -13,8 +13,8 @@ supply nor the regulated rail reaches them at the offsets that matter.
  vdd ──┬─────────────────────────────────────────────────────┬───────────────────┐
        │                                                     │ vco_out           │
  vref ─┤ vco_reg ── vreg ──┬── vco_tail ── sp, sn ──┐        │ PMOS followers,   │
-       │ 5T OTA, PMOS pass,│   cascoded PMOS mirror,│        │ self-biased amp,  ├── clk (50 fF)
-       │ Miller, 124 pF    │   54 kHz filter, 1.8 mA│        │ inverter chain on │
+       │ 5T OTA, PMOS pass,│   PTAT reference, 10   │        │ self-biased amp,  ├── clk (50 fF)
+       │ Miller, 124 pF    │   kHz filter, 2 mA     │        │ inverter chain on │
        │                   │   each, to a dummy when│        │ a filtered rail,  │
  en ───┼───────────────────┼── en is low            │        │ duty corrector    │
        │                   │                        │        └─────────┬─────────┘
@@ -150,12 +150,12 @@ Other targets:
 | `make layout-plot` | redraws doc/vco_core_layout.png from the GDS |
 | `make corners` | the whole sign-off run |
 | `make settle` | frequencies from the varactor gates' operating point and from their settled charge, at tt and ff_hot |
-| `make crossings` | regloop, selfbias, top, startup, tune and stress at the crossings of the specification's ranges |
+| `make crossings` | regloop, selfbias, top, startup, tune, stress, the tail's three benches and the core's margin at the crossings of the specification's ranges, and the phase noise at ff with high R and C |
 | `make mismatch` | 20 fixed-seed samples of the whole IP's frequency and swing at tt |
 | `make limits` | copies the locked limits into signoff/ |
 | `make model CORNER=tt` | compiles the Verilog-A model with OpenVAF, fits it to the transistors at the corner and prints its parameters and its figures beside the transistors' ones |
 | `make model-pll CARD=...` | 20 us of the compiled model with 50 fF straight on clk and an XSPICE divider behind it, at ngspice's default settings, its cycle count against f0 t from its own equation |
-| `make model-tuning` | the model's tuning curve of every band with its Kvco, in 0.05 V steps, at tt, ss_cold and ff_hot, from the sign-off run's fitted cards, in build/model/records |
+| `make model-tuning` | the model's tuning curve of every band with its Kvco, in 0.05 V steps, at every sign-off corner, from the sign-off run's fitted cards, in build/model/records |
 | `make model-ripple` | a 2 us record of the model's clock with 20 mV at 50 MHz on vdd, and its spectrum, at tt |
 | `make datasheet` | doc/datasheet.md and its plots from the sign-off run and the model's records |
 
@@ -170,6 +170,6 @@ Other targets:
 | vco/ | the Python behind the make targets and the bench post-processing |
 | gmid/ | the gm/ID table generator |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| sweeps/ | the configuration of the runs outside CI |
+| sweeps/ | the configurations of the runs outside CI |
 | doc/ | circuit design notes, the review table and the design failures |
 | tests/ | pytest cases, with inputs written here in tests/cases/ |

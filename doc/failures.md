@@ -267,3 +267,43 @@ commit ee500e1, because the generator took every mismatch row to have its two th
 at tt alone. It now reads two bounds at each corner, takes the typical value from tt's, and plots
 one histogram a corner. Its model example also named the CI clone's own folder, so the paths are
 now written under a named checkout.
+
+## A flat tail current could not serve both ends of the crossings
+With vref forced across the reference resistor, the sinks' current would follow the resistor
+alone. SKY130's res_high_po reads 3831 ohm at ff, 100 C with high R and C and 2678 ohm at ss, 0 C
+with low R and C against 3206 at tt (single operating points), so the current would be 16 percent
+low at the first crossing and 20 percent high at the second. On the core bench the first needs
+about 1.95 mA a sink for a margin of 1.3 on code 0 at Vtune 0.2 V (1.239 at 1.8 mA, 1.103 at
+1.4 mA, core extracted), because the hot inductor and the high capacitance meet there. At the
+second, code 0's b varactors already read 1.979 V to the substrate at 1.92 mA. No flat current met
+both, and 2.37 mA at tt would also have put the power near 12.3 mW. The tail's reference is now
+PTAT, n Ut ln(8) over the resistor, so the current rises with temperature as the inductor's loss
+does, and the b varactors' bias came down to 13/14 of vreg. Pair width and C1 and C2 were tried
+and gave at most 4 percent of margin, because the loss at the bottom of the band is mostly the
+inductor's.
+
+## PTAT loop with a high-impedance node inside it
+The first PTAT reference had XMnb's gate on na and the amplifier driving the branches' gates
+directly. Two nodes in the loop were then high-impedance, nb and the amplifier's output, which the
+mirror gate filter's 170 kohm also loaded, and the loop gain crossed unity near 9 MHz with a phase
+margin of 6 to 18 degrees (tailloop at five corners). Both reference devices are now diodes, so na
+and nb are low-impedance, and the amplifier drives an NMOS that sinks the current of a cascoded
+PMOS diode, whose gate feeds the branches and the filter. The amplifier's output is then the loop's
+one slow node, with 5 pF on it, and the margin is above 80 degrees. In the same step the loop
+gain at DC fell to 7 dB at ff, 100 C with high R and C, because the amplifier's output had to sit
+near the branches' gate voltage, about 0.8 V there, at the edge of saturation for its input devices
+with their gates near 0.5 V. XMx's gate sits near 0.65 V, inside the amplifier's output range at
+every corner.
+
+## Reference offset spread the sinks over mismatch
+The PTAT voltage is only about 73 mV at tt, so the amplifier's offset reaches the sinks at about
+1.4 percent per millivolt. With 10/1 um input devices and a 2/2 um load mirror the sinks spread from
+1.71 to 2.14 mA over the 20 fixed-seed samples at tt (tailstart). With 40/4 um inputs and an 8/8 um
+load mirror in strong inversion they spread from 1.84 to 1.99 mA.
+
+## Switch hold rail sagged into the switches
+To lower the band switches' drain bias, the first inverters first ran from a 14-unit divider of
+vreg. Its Thevenin resistance of about 40 kohm let the off switch's drain hold sag to 0.81 V at
+tt, the second inverter's input then sat mid-rail, its switch turned partly on and drew more from
+the divider. The first inverters now run from vref, which their static state loads with no DC
+current, and the divider sets only the b varactors' bias through 2 Mohm.
