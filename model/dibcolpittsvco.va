@@ -28,11 +28,11 @@ module dibcolpittsvco(vdd, vss, vref, vtune, en, band0, band1, clk);
     parameter real centre_capacitance = 2.75e-12 from (0:inf);  // F, where the curvature adds nothing
 
     // REFERENCE
-    // Section a is biased from vref and section b from vreg, so each midpoint moves with vref by its
-    // own bias node's gain. The tail's current and the rest of the sensitivity are one slope.
+    // Section a is biased from vref and section b from 13/14 of vreg, so each midpoint moves with vref
+    // by its own bias node's gain. The rest of the sensitivity is one slope.
     parameter real fit_reference = 1.2 from (0:inf);     // V, vref at which the tuning law holds
     parameter real varactor_a_reference_gain = 1;        // V/V, section a's bias against vref
-    parameter real varactor_b_reference_gain = 1.1667;   // V/V, section b's bias (vreg, 7/6 of vref)
+    parameter real varactor_b_reference_gain = 1.0833;   // V/V, section b's bias (13/14 of vreg, 7/6 of vref)
     parameter real reference_slope = 0;                  // Hz/V of vref beyond the midpoints' shift
 
     // SUPPLY
