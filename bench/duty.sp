@@ -10,9 +10,9 @@ Ikick xdut.xopen.tn xdut.xopen.tp pulse(0 1m 10p 10p 10p 100p 1)
 set num_threads=1
 save v(clk) v(vdd)
 * The output rails settle with a 50 ns time constant once the tank runs, so the window starts at 150 ns.
-* Duty is a ratio of edge times, not a frequency, so the step is 8 ps. Against 2 ps it read within
-* 0.015 points at ss_cold and ff_hot, in a third of the time.
-tran 8p 162n 0 8p
+* Duty is a ratio of edge times, not a frequency, so the step is 12 ps. Against 2 ps an 8 ps run
+* read within 0.015 points at ss_cold and ff_hot, and 12 ps within 0.03 points of 8 ps at every corner.
+tran 12p 162n 0 12p
 
 * THRESHOLDS
 * The driver runs from a filtered rail below vdd, so its own mid-swing sits below vdd/2, while the

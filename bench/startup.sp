@@ -12,14 +12,14 @@ Inoise xdut.xopen.tp xdut.xopen.tn dc 0 trrandom(2 10p 0 2u 0)
 .control
 set num_threads=1
 save v(xdut.xopen.tp) v(xdut.xopen.tn) v(en) v(clk)
-* The bench reads amplitudes and one crossing time, not a frequency, so the step is 8 ps, and the
-* tank's amplitude is flat well before 300 ns at every corner.
-tran 8p 400n 0 8p
+* The bench reads amplitudes and one crossing time, not a frequency, so the step is 8 ps. The
+* tail is settled before en rises, so the tank's amplitude is flat long before 150 ns.
+tran 8p 250n 0 8p
 let tank = v(xdut.xopen.tp) - v(xdut.xopen.tn)
 
 * FINAL AMPLITUDE, FLAT OVER THE LAST 100 NS
-meas tran peak_a max tank from=300n to=350n
-meas tran peak_b max tank from=350n to=400n
+meas tran peak_a max tank from=150n to=200n
+meas tran peak_b max tank from=200n to=250n
 let flat_pct = 100 * abs(peak_b - peak_a) / peak_b
 echo "flat_pct = $&flat_pct"
 if flat_pct < 1

@@ -56,24 +56,27 @@ if t20 > t0
     echo "swing_pct = $&swing_pct"
   end
   echo "amp_v = $&amp"
-  let f_full = f_ghz
 end
 
 * HALF-STEP RERUN
 * One case of the bench is rerun at 1 ps, at the typical supply, to show that the step does not
-* move the frequency. It doubled the bench's time when every corner ran it.
+* move the frequency. Both runs are read from 30 ns, where the tank has long settled, so the 1 ps
+* run stops at 45 ns. At every corner and to 160 ns it doubled the bench's time.
 let measured = 0
 if t20 > t0
   let measured = 1
 end
 if corner_supply = 1.8 and measured = 1
-  tran 1p 160n 0 1p
+  meas tran e0 when tank=0 rise=1 td=30n
+  meas tran e20 when tank=0 rise=21 td=30n
+  let f_early = 20 / (e20 - e0) / 1e9
+  tran 1p 45n 0 1p
   let tank = v(xdut.xopen.tp) - v(xdut.xopen.tn)
-  meas tran h0 when tank=0 rise=1 td=150n
-  meas tran h20 when tank=0 rise=21 td=150n
+  meas tran h0 when tank=0 rise=1 td=30n
+  meas tran h20 when tank=0 rise=21 td=30n
   if h20 > h0
     let f_half = 20 / (h20 - h0) / 1e9
-    let df_half_mhz = 1000 * (tran1.f_full - f_half)
+    let df_half_mhz = 1000 * (tran1.f_early - f_half)
     echo "f_half_ghz = $&f_half"
     echo "df_half_mhz = $&df_half_mhz"
   end

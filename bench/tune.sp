@@ -1,6 +1,7 @@
 * tune: every band at vtune 0.2 and 1.2 V, judged on the corner's band
 .param supply={vdd} ripple=0 vtune_v=0.2 code=0 en_init={vdd} en_at=1
 .csparam corner_band={band}
+.csparam corner_supply={vdd}
 .include $ROOT/bench/harness.spice
 Xdut vdd 0 vref vtune en band0 band1 clk dibcolpittsvco
 Cload clk 0 50f
@@ -73,19 +74,21 @@ if found = 8
     echo "room_ff = $&room_ff"
   end
 
-* HALF-STEP RERUN OF THE CORNER'S BAND AT 1.2 V
-  alterparam code = $&band
-  alterparam vtune_v = 1.2
-  reset
-  tran 1p 36n 0 1p
-  let tank = v(xdut.xopen.tp) - v(xdut.xopen.tn)
-  meas tran h0 when tank=0 rise=1 td=22n
-  meas tran h20 when tank=0 rise=21 td=22n
-  if h20 > h0
-    let f_half = 20 / (h20 - h0) / 1e9
-    let df_half_mhz = 1000 * (f_half - const.hi)
-    echo "f_hi_half_ghz = $&f_half"
-    echo "df_half_mhz = $&df_half_mhz"
+* HALF-STEP RERUN OF THE CORNER'S BAND AT 1.2 V, at the typical supply only
+  if corner_supply = 1.8
+    alterparam code = $&band
+    alterparam vtune_v = 1.2
+    reset
+    tran 1p 36n 0 1p
+    let tank = v(xdut.xopen.tp) - v(xdut.xopen.tn)
+    meas tran h0 when tank=0 rise=1 td=22n
+    meas tran h20 when tank=0 rise=21 td=22n
+    if h20 > h0
+      let f_half = 20 / (h20 - h0) / 1e9
+      let df_half_mhz = 1000 * (f_half - const.hi)
+      echo "f_hi_half_ghz = $&f_half"
+      echo "df_half_mhz = $&df_half_mhz"
+    end
   end
 end
 .endc

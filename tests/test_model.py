@@ -341,6 +341,33 @@ def test_garbled_transistor_run_fails(tmp_path):
         model_bench.read_run(setting(tmp_path), "v0700_s180_c1")
 
 
+def test_clock_run_gives_a_known_duty_edge_and_current(tmp_path):
+    period = 1 / 2.4e9
+    time = np.arange(0, 161e-9, 1e-12)
+    phase = (time % period) / period
+    clk = 1.8 * np.clip(np.minimum(phase / 0.05, (0.45 - phase) / 0.05), 0, 1)
+    rows = "\n".join(f" {x:.9e} {y:.6e} {2e-3:.6e}" for x, y in zip(time, clk))
+    (tmp_path / "v0700_s180_c1_clock.txt").write_text(" time clk current\n" + rows + "\n")
+    clock = model_bench.read_clock(setting(tmp_path), "v0700_s180_c1_clock", 1.8)
+    assert clock["duty"] == pytest.approx(0.40, abs=5e-4)
+    assert clock["transition"] == pytest.approx(0.8 * 0.05 * period, rel=0.02)
+    assert clock["current"] == pytest.approx(2e-3)
+
+
+def test_missing_clock_run_fails(tmp_path):
+    with pytest.raises(BenchError, match="no such file"):
+        model_bench.read_clock(setting(tmp_path), "v0700_s180_c1_clock", 1.8)
+
+
+def test_clock_run_short_of_its_window_fails(tmp_path):
+    time = np.arange(0, 100e-9, 4e-12)
+    clk = 1.8 * (np.sin(2 * np.pi * 2.4e9 * time) > 0)
+    rows = "\n".join(f" {x:.6e} {y:.6e} {1e-3:.6e}" for x, y in zip(time, clk))
+    (tmp_path / "v0700_s180_c1_clock.txt").write_text(" time clk current\n" + rows + "\n")
+    with pytest.raises(BenchError, match="v0700_s180_c1_clock"):
+        model_bench.read_clock(setting(tmp_path), "v0700_s180_c1_clock", 1.8)
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"

@@ -22,6 +22,9 @@ OFFSET = 1e6
 
 # TRANSIENTS
 STEP = 2e-12
+# One case, at the typical corner, is rerun at half the step to show that the step does not move
+# the sensitivities. It cost a seventh of the bench at every corner.
+TYPICAL = "tt"
 SETTLE = 14e-9          # from the kick to the first window
 WINDOW = 11e-9          # 20 cycles down to 1.95 GHz
 CYCLES = 20
@@ -676,8 +679,9 @@ def run(setting, tags=None, tone=False):
             checks[tag] = check
             figures[f"extra_rb_error_{tag}_db"] = abs(check)
     if len(results) == len(VTUNES):
-        moved = halfstep(setting, points, bases, steps, shifts)
-        figures["halfstep_df_mhz"], figures["halfstep_f_mhz"] = (value / 1e6 for value in moved)
+        if setting.corner == TYPICAL:
+            moved = halfstep(setting, points, bases, steps, shifts)
+            figures["halfstep_df_mhz"], figures["halfstep_f_mhz"] = (value / 1e6 for value in moved)
         tag, result = worst(results)
         figures["pn_1m_dbc"] = result["pn"]
         figures["fom_dbc"] = leeson.fom_dbc(result["pn"], result["f0"], OFFSET, result["pdiss"])

@@ -24,13 +24,15 @@ HELD_OUT_VTUNES = tuple(round((low + high) / 2, 4) for low, high in zip(VTUNES, 
 OTHER_CODE_VTUNES = (0.45, 0.95)
 STEP = 2e-12
 # The first pass from the operating point gives only the gates' means, never a frequency.
-OPERATING_POINT_STEP = 4e-12
+OPERATING_POINT_STEP = 8e-12
 SETTLE = 14e-9
 STOP = 25e-9            # 20 whole cycles down to 2.0 GHz after SETTLE
 # The output block's filtered rail settles over about 50 ns once the tank runs, so the clock's
-# duty, edges and the supply current are read from 150 ns.
+# duty, edges and the supply current are read from 150 ns, in a run of their own. The lock point's
+# frequency comes from its 2 ps run, so this one takes 4 ps.
 CLOCK_START = 150e-9
 CLOCK_STOP = 160e-9
+CLOCK_STEP = 4e-12
 # 20 mV at 50 MHz on both supplies, its clock and tank read over five ripple periods
 RIPPLE = 0.02
 RIPPLE_START = 30e-9
@@ -134,20 +136,23 @@ def settled_conditions(run):
     return ".ic " + " ".join(f"{node}={value:.9g}" for node, value in held.items())
 
 
-def read_run(setting, name, supply=None):
+def read_run(setting, name):
     table = read_wave(setting, name)
     found = window(table, SETTLE, STOP, averaged=GATES)
     op = {node: float(table.column(node)[0]) for node in (*GATES, "vba", "vbb")}
-    clock = None
-    if supply is not None:
-        time, clk = table.scale, table.column("clk")
-        try:
-            clock = {"duty": measure.duty_cycle(time, clk, CLOCK_START, CLOCK_STOP, supply / 2),
-                     **edge_of(time, clk, supply, CLOCK_START, CLOCK_STOP),
-                     "current": mean_over(time, table.column("current"), CLOCK_START, CLOCK_STOP)}
-        except measure.MeasureError as error:
-            raise BenchError(f"{name}: {error}") from None
-    return Run(found.frequency, found.amplitude, op, found.means, clock)
+    return Run(found.frequency, found.amplitude, op, found.means)
+
+
+def read_clock(setting, name, supply):
+    """The clock's duty, edges and the supply current of a run that reaches CLOCK_STOP."""
+    table = read_wave(setting, name)
+    time, clk = table.scale, table.column("clk")
+    try:
+        return {"duty": measure.duty_cycle(time, clk, CLOCK_START, CLOCK_STOP, supply / 2),
+                **edge_of(time, clk, supply, CLOCK_START, CLOCK_STOP),
+                "current": mean_over(time, table.column("current"), CLOCK_START, CLOCK_STOP)}
+    except measure.MeasureError as error:
+        raise BenchError(f"{name}: {error}") from None
 
 
 def edge_of(time, clk, supply, start, stop):
@@ -165,13 +170,14 @@ def transistor_stage(setting, points, lock, supply):
 
     # the lock point's two long runs start first
     settled = {point: settled_conditions(started[point]) for point in points}
-    jobs = [(lock.name, transistor_deck(setting, lock, supply, lock.name, settled[lock], CLOCK_STOP)),
+    jobs = [(f"{lock.name}_clock", transistor_deck(setting, lock, supply, f"{lock.name}_clock", settled[lock],
+                                                   CLOCK_STOP, step=CLOCK_STEP)),
             (f"{lock.name}_ripple", transistor_deck(setting, lock, supply, f"{lock.name}_ripple", settled[lock],
                                                     RIPPLE_STOP, RIPPLE))]
-    jobs += [(point.name, transistor_deck(setting, point, supply, point.name, settled[point]))
-             for point in points if point != lock]
+    jobs += [(point.name, transistor_deck(setting, point, supply, point.name, settled[point])) for point in points]
     run_all(setting, jobs, RUNS)
-    runs = {point: read_run(setting, point.name, supply if point == lock else None) for point in points}
+    runs = {point: read_run(setting, point.name) for point in points}
+    runs[lock] = replace(runs[lock], clock=read_clock(setting, f"{lock.name}_clock", supply))
     error = max(abs(runs[point].means[gate] - started[point].op[gate]) for point in points for gate in GATES)
     table = read_wave(setting, f"{lock.name}_ripple")
     ripple = ripple_phasors(f"{lock.name}_ripple", table.scale, table.column("clk"),
