@@ -354,22 +354,6 @@ def test_clock_run_gives_a_known_duty_edge_and_current(tmp_path):
     assert clock["current"] == pytest.approx(2e-3)
 
 
-def test_codes_in_order_pass():
-    model_bench.check_band_order({0: 2.55e9, 1: 2.48e9, 2: 2.41e9, 3: 2.35e9})
-
-
-@pytest.mark.parametrize("frequencies, message", [
-    ({0: 2.55e9, 1: 2.40e9, 2: 2.45e9, 3: 2.35e9}, "code 2 runs at 2.4500 GHz, not below code 1"),
-    ({0: 2.40e9, 1: 2.48e9, 2: 2.41e9, 3: 2.35e9}, "code 1 runs at 2.4800 GHz, not below code 0"),
-    ({0: 2.55e9, 1: 2.48e9, 2: 2.48e9, 3: 2.35e9}, "code 2 runs"),
-    ({0: 2.55e9, 1: float("nan"), 2: 2.41e9, 3: 2.35e9}, "positive frequency"),
-    ({0: 2.55e9}, "two or more codes"),
-])
-def test_codes_out_of_order_or_garbled_stop(frequencies, message):
-    with pytest.raises(BenchError, match=message):
-        model_bench.check_band_order(frequencies)
-
-
 def test_missing_clock_run_fails(tmp_path):
     with pytest.raises(BenchError, match="no such file"):
         model_bench.read_clock(setting(tmp_path), "v0700_s180_c1_clock", 1.8)

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import sys
@@ -162,28 +161,12 @@ def edge_of(time, clk, supply, start, stop):
             "upper_transition": measure.rise_time(time, clk, 0.5 * supply, 0.9 * supply, start, stop)}
 
 
-def check_band_order(frequencies):
-    """Stop when a higher code does not lower the frequency, from {code: frequency}.
-
-    The PLL's band search takes a higher code for a lower frequency. The first pass shows a code out of
-    order at a fifth of the bench's cost, and a fit on such codes would only be thrown away.
-    """
-    codes = sorted(frequencies)
-    if len(codes) < 2 or not all(math.isfinite(frequencies[code]) and frequencies[code] > 0 for code in codes):
-        raise BenchError(f"band order: need a positive frequency for two or more codes, not {frequencies}")
-    for low, high in zip(codes, codes[1:]):
-        if not frequencies[high] < frequencies[low]:
-            raise BenchError(f"band order: code {high} runs at {frequencies[high] / 1e9:.4f} GHz, not below code "
-                             f"{low} at {frequencies[low] / 1e9:.4f} GHz, at the lock point in the first pass")
-
-
 def transistor_stage(setting, points, lock, supply):
     """Each point twice: from the operating point, then from the settled gate charge."""
     run_all(setting, [(f"{point.name}_op", transistor_deck(setting, point, supply, f"{point.name}_op",
                                                            step=OPERATING_POINT_STEP))
                       for point in points], RUNS)
     started = {point: read_run(setting, f"{point.name}_op") for point in points}
-    check_band_order({code: started[Point(lock.vtune, supply, code)].frequency for code in CODES})
 
     # the lock point's two long runs start first
     settled = {point: settled_conditions(started[point]) for point in points}
