@@ -145,8 +145,8 @@ The landed build with the drawn core and the model was read again, its CI rerun 
 and single benches rerun at the corners and conditions that CI did not run. Its cases are
 repaired in the build with the duty corrector and the 1.8 mA tail. The failing cases' figures come
 from single runs on commit 4d037cc, before the repair. Unless a row names another run, the figures
-in the last column are from the CI run of commit ee500e1 named in the README's results table, with
-the core extracted and the other blocks on their schematics.
+in the last column are from the CI run of commit ee500e1, with the core extracted and the other
+blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,8 @@ the core extracted and the other blocks on their schematics.
      - tuning_high at every corner (2.538 GHz worst, ff_hot), the room at the top that the tune
        bench prints (82, 143 and 75 fF at tt, ss_cold and ff_hot), and power (10.25 mW at tt). At
        ff, 100 C, 1.98 V with high R and C no band reaches 2.50 GHz (2.4925 GHz, 15 fF short, in
-       ``make crossings``). That crossing is open in signoff/pending and is not repaired here
+       ``make crossings``). That crossing was open in signoff/pending, and its row in the last
+       section below repairs it
    * - The model's clk was an ideal voltage. With 50 fF straight on it and an XSPICE divider behind
        it, ngspice's default integration stopped with "Timestep too small" at the clk branch
      - serious for its users
@@ -215,3 +216,48 @@ the core extracted and the other blocks on their schematics.
      - every target that simulates through the configuration builds the extracted core and the
        compiled model first
      - .ci/run runs ``make main`` on its clean checkout before ``make test`` (built)
+
+Review of the duty corrector and the larger tail
+------------------------------------------------
+
+The build with the duty corrector and the 1.8 mA tail (commit 28c4f24) was read again, with single
+runs at ss_cold, ff_hot and the fast, hot, high R and C crossing. The failing cases' figures come
+from those runs. The last column's figures are from the CI run of commit a9152fe named in the
+README's results table (core extracted, the other blocks on their schematics) and from
+``make crossings`` on the same circuit (doc/crossings.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 36 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - At ff, 100 C, 1.98 V with high R and C code 0 topped out at 2.4925 GHz at Vtune 1.2 V, 15 fF
+       of tank capacitance short of 2.50 GHz, and no other code was higher
+     - serious
+     - C1 and C2 are 30 percent smaller at the same ratio (0.41 and 1.22 pF), redrawn by
+       layout/vco_core.py with DRC and LVS clean. The crossing is a sign-off corner (ff_high_rc),
+       so every row without corners runs there, and a project row holds the room at the top of the
+       corner's band at 60 fF or more at every corner
+     - tuning_high at ff_high_rc (2.562 GHz) and tuning_room (122 fF at ff_high_rc, 170 to 273 fF
+       at the other corners). The lowest code still reaches 2.30 GHz at Vtune 0.2 V everywhere
+       (2.229 GHz worst, ff_hot) (built)
+   * - The sinks followed the reference resistor's corner and the reference device's Vgs: 1.528 mA
+       at ss_cold, 2.166 mA at ff_hot and 1.737 mA at the crossing, against 1.8 mA at tt, and the
+       core's margin row biased the core with ideal 1.8 mA sources
+     - serious
+     - a PTAT reference: n Ut ln(8) of a 1:8 weak-inversion pair held across res_high_po by a small
+       amplifier, with cascoded branches and a cascoded diode feeding the 1:36 mirror. A flat
+       current, as from vref forced across the resistor, would be 16 percent low at the fast, hot,
+       high R and C crossing and 20 percent high at ss, 0 C with low R and C, and no value gave
+       the margin at the first and kept the varactors under 1.98 V at the second
+       (doc/failures.md). The b varactors' bias is 13/14 of vreg. The core's margin bench runs on
+       the vco_tail schematic
+     - tail_current_p and tail_current_n at every corner (1.624 to 2.659 mA),
+       core_gneg_margin on the tail's own current (1.334 worst, ff_high_rc),
+       tail_loop_phase_margin and tail_loop_gain_margin (81.6 deg and 25.8 dB worst),
+       tail_startup at every corner and over 20 samples at tt. ``make crossings`` records the
+       margin at ss, 100 C with high R and C (1.559) and device_stress at every crossing (1.935 V
+       worst) (built)

@@ -124,6 +124,20 @@ def test_view_follows_the_deck(tmp_path):
     assert views.of_figure("model.f_err_pct") == "model"
 
 
+def test_view_of_a_blocks_own_subcircuit(tmp_path):
+    config = {"library": {"cells": ["vco_tail", "vco_core"]},
+              "bench": [{"name": "tailloop", "deck": "bench/tailloop.sp"}, {"name": "stray", "deck": "bench/stray.sp"}]}
+    decks = {"tailloop": "* tailloop\nXbias vreg 0 amp gx pg vcas vco_tail_bias\n",
+             "stray": "* stray\nXbias vreg 0 amp gx pg vcas other_bias\n"}
+    for bench, text in decks.items():
+        (tmp_path / "spec" / bench / "tt").mkdir(parents=True)
+        (tmp_path / "spec" / bench / "tt" / "run.sp").write_text(text)
+    views = datasheet.Views(config, tmp_path, "dibcolpittsvco")
+    assert views.of_figure("tailloop.pm_deg") == "schematic (vco_tail)"
+    with pytest.raises(datasheet.DatasheetError, match="places none"):
+        views.of_figure("stray.pm_deg")
+
+
 def test_reference_text_in_either_order(tmp_path):
     logs = {}
     for corner, slope in (("tt", -795.0), ("ss_cold", -830.2), ("ff_hot", -665.1)):

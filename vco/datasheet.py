@@ -320,6 +320,8 @@ class Views:
                     cells.update(self.library)
                 elif model in self.library:
                     cells.add(model)
+                else:
+                    cells.update(cell for cell in self.library if model.startswith(cell + "_"))
         if not cells:
             raise DatasheetError(f"{path}: places none of {', '.join(self.library)}")
         return cells

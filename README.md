@@ -44,55 +44,61 @@ corner's model card, and the design notes give its equations and fit.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit ee500e1, with an
-empty HOME, on 2026-12-22 (`signoff run` on both configurations in signoff/). The core was drawn,
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a9152fe, with an
+empty HOME, on 2026-12-23 (`signoff run` on both configurations in signoff/). The core was drawn,
 extracted by Magic and simulated with its parallel fingers merged, and the other four blocks ran
 on their schematics with estimated wire loads. Worst is the worst value over the corners tt (tt,
-1.8 V, 27 C, code 1), ss_cold (ss, 1.62 V, 0 C, high R and C, code 1) and ff_hot (ff, 1.98 V,
-100 C, low R and C, code 0). Phase-noise figures are estimates from .noise. signoff's status
-column reads "met on the schematic" for every row of dibcolpittsvco, and its notes name vco_reg,
-vco_tail, vco_tank and vco_out as simulated from their SPICE netlists. The run ended SIGNOFF PASS
-for both dibcolpittsvco and vco_core. The whole of `.ci/run` took 19 min 29 s on 8 cores (142 CPU
-minutes), of which the dibcolpittsvco run's rows took 853 s and its faults 231 s. A second run on a
-clean clone of commit a91704d, which changes only the datasheet generator and documents, gave the
-same values.csv for both configurations in 23 min 9 s (170 CPU minutes, rows 1054 s, faults 252 s),
-and `make datasheet` there rewrote the committed datasheet unchanged.
+1.8 V, 27 C, code 1), ss_cold (ss, 1.62 V, 0 C, high R and C, code 1), ff_hot (ff, 1.98 V,
+100 C, low R and C, code 0) and ff_high_rc (ff, 1.98 V, 100 C, high R and C, code 0). The last is a
+crossing of the specification's ranges that the project adds as a corner, and every row without
+corners runs there. Phase-noise figures are estimates from .noise. signoff's status column reads
+"met on the schematic" for every row of dibcolpittsvco, and its notes name vco_reg, vco_tail,
+vco_tank and vco_out as simulated from their SPICE netlists. The run ended SIGNOFF PASS for both
+dibcolpittsvco and vco_core. The whole of `.ci/run` took 23 min 7 s on 8 cores (165 CPU minutes),
+of which the dibcolpittsvco run's rows took 980 s and its faults 314 s.
 
 | Row | Figure | Limit | Worst (where) | Status | View |
 |---|---|---|---|---|---|
-| tuning_low | tune.f_lo_ghz | at most 2.30 GHz | 2.188 GHz (ff_hot) | met | core extracted |
-| tuning_high | tune.f_hi_ghz | at least 2.50 GHz | 2.538 GHz (ff_hot) | met | core extracted |
-| phase_noise | leeson.pn_1m_dbc | at most -108 dBc/Hz | -116.1 dBc/Hz (ss_cold) | met | core extracted |
-| fom (stretch) | leeson.fom_dbc | at most -172 dBc/Hz, tt | -177.0 dBc/Hz | met | core extracted |
-| pushing | pushing.df_mhz | at most 2 MHz | 0.54 MHz (ss_cold) | met | core extracted |
-| supply_spur | ripple.spur_dbc | at most -45 dBc, tt | -57.2 dBc | met | core extracted |
-| power | power.pvdd_mw | at most 12 mW, tt | 10.25 mW | met | core extracted |
-| startup | startup.t90_ns | at most 300 ns | 14.0 ns (ff_hot) | met | core extracted |
-| duty | duty.duty_pct | 45 to 55 % | 49.2 % (ff_hot), 50.8 % at most | met | core extracted |
-| duty_mismatch | duty.duty_pct, 3 sigma of 20 samples at each corner | 45 to 55 % | 48.8 (ff_hot) to 52.3 % (ss_cold) | met | core extracted |
-| function_typical | top.f_ghz | 2.30 to 2.50 GHz, tt | 2.358 GHz | met | core extracted |
-| function | top.swing_pct | at least 90 % | 92.4 % (ss_cold) | met | core extracted |
-| regulator_phase_margin | regloop.pm_deg | at least 45 deg | 70.8 deg (ff_hot) | met | core extracted |
-| regulator_gain_margin | regloop.gm_db | at least 10 dB | 19.0 dB (ff_hot) | met | core extracted |
+| tuning_low | tune.f_lo_ghz | at most 2.30 GHz | 2.229 GHz (ff_hot) | met | core extracted |
+| tuning_high | tune.f_hi_ghz | at least 2.50 GHz | 2.562 GHz (ff_high_rc) | met | core extracted |
+| phase_noise | leeson.pn_1m_dbc | at most -108 dBc/Hz | -117.2 dBc/Hz (ss_cold) | met | core extracted |
+| fom (stretch) | leeson.fom_dbc | at most -172 dBc/Hz, tt | -177.4 dBc/Hz | met | core extracted |
+| pushing | pushing.df_mhz | at most 2 MHz | 0.83 MHz (ss_cold) | met | core extracted |
+| supply_spur | ripple.spur_dbc | at most -45 dBc, tt | -56.7 dBc | met | core extracted |
+| power | power.pvdd_mw | at most 12 mW, tt | 11.02 mW | met | core extracted |
+| startup | startup.t90_ns | at most 300 ns | 14.9 ns (ff_high_rc) | met | core extracted |
+| duty | duty.duty_pct | 45 to 55 % | 49.0 % (ff_high_rc), 50.9 % at most (ss_cold) | met | core extracted |
+| duty_mismatch | duty.duty_pct, 3 sigma of 20 samples at tt, ss_cold and ff_hot | 45 to 55 % | 48.0 to 52.9 % (ss_cold) | met | core extracted |
+| function_typical | top.f_ghz | 2.30 to 2.50 GHz, tt | 2.431 GHz | met | core extracted |
+| function | top.swing_pct | at least 90 % | 91.5 % (ff_high_rc) | met | core extracted |
+| regulator_phase_margin | regloop.pm_deg | at least 45 deg | 72.4 deg (ff_hot) | met | core extracted |
+| regulator_gain_margin | regloop.gm_db | at least 10 dB | 19.1 dB (ff_hot) | met | core extracted |
 | converter_startup | selfbias.i_ratio | 0.9 to 1.1 | 1.000 | met | schematic (vco_out alone) |
-| model_agreement | model.f_err_pct | at most 1 % | 0.013 % (ss_cold) | met | model against core extracted |
+| model_agreement | model.f_err_pct | at most 1 % | 0.017 % (tt) | met | model against core extracted |
 
 The project adds rows of its own:
 
 | Row | Figure | Limit | Worst (where) | Status | View |
 |---|---|---|---|---|---|
-| device_stress | stress.vmax_v | at most 1.98 V | 1.906 V (ss_cold) | met | core extracted |
-| vreg_sensitivity | leeson.k_vreg_worst_mhz_per_v | at most 100 MHz/V | 28.4 MHz/V (ss_cold) | met | core extracted |
-| rb_term_check | leeson_rb.extra_rb_error_vt07_db | at most 1 dB, tt | 0.000005 dB | met | core extracted |
-| tone_fm_check | leeson_tone.tone_error_db | at most 1 dB, tt | 0.22 dB | met | core extracted |
-| band_order | model.band_step_min_pct | at least 1 % | 1.72 % (ff_hot) | met | model |
-| model_heldout | model.f_err_heldout_pct | at most 0.5 % | 0.18 % (ss_cold, code 3 at 0.95 V) | met | model against core extracted |
-| core_gneg_margin (vco_core) | core.gneg_margin | at least 1.3 | 1.305 (ff_hot) | met | core extracted |
+| device_stress | stress.vmax_v | at most 1.98 V | 1.848 V (ss_cold) | met | core extracted |
+| vreg_sensitivity | leeson.k_vreg_worst_mhz_per_v | at most 100 MHz/V | 18.2 MHz/V (ss_cold) | met | core extracted |
+| rb_term_check | leeson_rb.extra_rb_error_vt07_db | at most 1 dB, tt | 0.000002 dB | met | core extracted |
+| tone_fm_check | leeson_tone.tone_error_db | at most 1 dB, tt | 0.14 dB | met | core extracted |
+| band_order | model.band_step_min_pct | at least 1 % | 1.70 % (ff_hot) | met | model |
+| model_heldout | model.f_err_heldout_pct | at most 0.5 % | 0.28 % (ss_cold, code 3 at 0.95 V) | met | model against core extracted |
+| tuning_room | tune.room_ff | at least 60 fF | 122 fF (ff_high_rc) | met | core extracted |
+| tail_current_p, tail_current_n | tail.i_p_ma, tail.i_n_ma | 1.5 to 2.8 mA | 1.624 (ss_cold) to 2.659 mA (ff_hot) | met | core extracted |
+| tail_loop_phase_margin | tailloop.pm_deg | at least 45 deg | 81.6 deg (ff_hot) | met | schematic (vco_tail) |
+| tail_loop_gain_margin | tailloop.gm_db | at least 10 dB | 25.8 dB (ff_hot) | met | schematic (vco_tail) |
+| tail_startup | tailstart.i_ratio | 0.9 to 1.1 | 1.0005 (ss_cold) | met | schematic (vco_reg, vco_tail) |
+| tail_startup_mismatch | tailstart.i_ratio, every one of 20 samples at tt | 0.9 to 1.1 | 1.0001 to 1.0002 | met | schematic (vco_reg, vco_tail) |
+| core_gneg_margin (vco_core) | core.gneg_margin | at least 1.3 | 1.334 (ff_high_rc) | met | core extracted |
 
-The duty row's three-sigma bounds are 49.2 to 51.3 % at tt, 49.0 to 52.3 % at ss_cold and 48.8
-to 49.5 % at ff_hot. The tune bench leaves 82 fF of tank capacitance at the top of the corner's
-band at tt, 143 fF at ss_cold and 75 fF at ff_hot. The core's margin row biases the core with
-ideal 1.8 mA sinks, not with the tail's own current at each corner.
+The duty row's three-sigma bounds are 48.7 to 51.4 % at tt, 48.0 to 52.9 % at ss_cold and 48.6
+to 49.6 % at ff_hot. The tune bench leaves 194 fF of tank capacitance at the top of the corner's
+band at tt, 273 fF at ss_cold, 170 fF at ff_hot and 122 fF at ff_high_rc. The core's margin row
+biases the core from the vco_tail schematic, on 1.97, 1.62, 2.67 and 1.99 mA a sink at tt,
+ss_cold, ff_hot and ff_high_rc.
 
 The core has zero DRC errors in KLayout's deck and Magic's full rules and matches its schematic in
 LVS, in 268 x 73 um (19,513 um2). The planted faults were each caught: band_cap_typo (a band0
@@ -102,21 +108,46 @@ corner runs) by band_order through the model, coupling_cap_typo (the core's coup
 typed 4 um wide in the schematic) by LVS, and missing_c2_via3 (a via row left out of the layout)
 by LVS.
 
-signoff/pending holds one open item, outside the sign-off corners. At the crossing of ff, 100 C,
-1.98 V with high R and C, no band reaches 2.50 GHz (2.4925 GHz on code 0, `make crossings`), so
-the specification's tuning row is missed there (doc/crossings.md).
+signoff/pending is empty.
 
 The model_agreement point, Vtune 0.7 V on the corner's band, is one of the points that the model
 is fitted to, so the row bounds the fit's residual there. model_heldout holds the model at points
 that the fit never sees: Vtune midway between the fitted points on the corner's band, and 0.45 and
-0.95 V on the other three codes. The model's band ends lie within 0.51 % of the tune bench's at
-every code and corner (doc/design.md).
+0.95 V on the other three codes.
+
+### Time of each bench in CI
+The dibcolpittsvco run's benches in the same CI run, read from the times of their run folders'
+files. All of them shared the 8 cores, so a run's time is longer than it is alone.
+
+| Bench | Runs | Seconds a run, mean | Longest | Seconds in all |
+|---|---|---|---|---|
+| tune | 4 | 212 | 248 | 847 |
+| leeson | 4 | 312 | 319 | 1249 |
+| pushing | 4 | 121 | 224 (tt, with its 1 ps pass) | 484 |
+| ripple | 1 | 134 | 134 | 134 |
+| power | 1 | 69 | 69 | 69 |
+| startup | 4 | 91 | 95 | 365 |
+| duty | 64 | 15 | 24 | 941 |
+| top | 4 | 181 | 253 (tt, with its 1 ps pass) | 725 |
+| regloop | 4 | 1 | 1 | 4 |
+| selfbias | 4 | 1 | 1 | 4 |
+| model | 4 | 357 | 362 | 1429 |
+| stress | 4 | 147 | 199 | 588 |
+| leeson_rb | 1 | 119 | 119 | 119 |
+| leeson_tone | 1 | 126 | 126 | 126 |
+| tail | 4 | 10 | 12 | 39 |
+| tailloop | 4 | under 1 | under 1 | 1 |
+| tailstart | 24 | 1 | 2 | 31 |
+
+leeson and model run up to 2 and 4 ngspice processes at once. The faults took 314 s, most of it
+band1_cap_typo's rerun of the model bench at all four corners, and vco_core's whole run about 25 s.
 
 ![The core's layout](doc/vco_core_layout.png)
 
 Runs outside CI are recorded in the design notes: the crossings of the specification's ranges in
-doc/crossings.md (rerun on this circuit), and the settled varactor gates and 20 mismatch samples
-of the whole IP's frequency and swing in doc/design.md (on the 1.2 mA circuit, not rerun).
+doc/crossings.md (rerun on this circuit, with the core's margin at each), and the settled varactor
+gates and 20 mismatch samples of the whole IP's frequency and swing in doc/design.md (on the 1.2 mA
+circuit, not rerun).
 
 The IP has no clocked logic, and none is asked for before the PLL exists. en and band[1:0] are
 static CMOS inputs, so there is no logic bench, no logic flow and no logic fault.

@@ -274,7 +274,7 @@ alone. SKY130's res_high_po reads 3831 ohm at ff, 100 C with high R and C and 26
 with low R and C against 3206 at tt (single operating points), so the current would be 16 percent
 low at the first crossing and 20 percent high at the second. On the core bench the first needs
 about 1.95 mA a sink for a margin of 1.3 on code 0 at Vtune 0.2 V (1.239 at 1.8 mA, 1.103 at
-1.4 mA, core extracted), because the hot inductor and the high capacitance meet there. At the
+1.4 mA, single core bench runs with ideal sinks on the extracted core of commit 590904a), because the hot inductor and the high capacitance meet there. At the
 second, code 0's b varactors already read 1.979 V to the substrate at 1.92 mA. No flat current met
 both, and 2.37 mA at tt would also have put the power near 12.3 mW. The tail's reference is now
 PTAT, n Ut ln(8) over the resistor, so the current rises with temperature as the inductor's loss
@@ -307,3 +307,26 @@ vreg. Its Thevenin resistance of about 40 kohm let the off switch's drain hold s
 tt, the second inverter's input then sat mid-rail, its switch turned partly on and drew more from
 the divider. The first inverters now run from vref, which their static state loads with no DC
 current, and the divider sets only the b varactors' bias through 2 Mohm.
+
+## CI at 29 minutes with a fourth corner
+With ff, 100 C, high R and C as a sign-off corner, every row without corners runs there too, and
+the model-moving fault reruns the model bench at four corners. CI on a clean clone of commit
+6833123 took 29 min 18 s (215 CPU minutes), with every row met. Single runs at ss_cold gave the
+benches' CPU time: model 688 s, leeson 434 s, tune and start-up 171 s each, stress 89 s, top and
+pushing 83 s each, and 27 s for each of the 64 duty runs. The model bench alone, with its fault,
+was about 90 CPU minutes. The half-step reruns of top, tune and leeson, which show that the step
+does not move a frequency, now run at the typical corner only, and top's reads the tank from 30 ns
+so that it stops at 45 ns. Duty runs at 12 ps, start-up ends at 250 ns, and the model bench takes
+its first pass at 8 ps and reads the clock from a 4 ps run of its own (model 558 s and leeson 367 s
+at ss_cold after the change). CI on commit 80785d8 then took 24 min 39 s (176 CPU minutes), of which
+330 s were the faults, because the model-moving fault still ran the whole model bench at four
+corners.
+
+## Model bench stopped short of the figure its fault needs
+To shorten that fault, the model bench was made to stop after its first pass when a higher code did
+not lower the frequency at the lock point (commit 88aa748). With the fault applied it stopped at tt
+after 117 CPU seconds, against about 600 for the whole bench, but CI on a clean clone of that
+tree failed. signoff takes a fault as caught only when its row's figure goes from pass to fail, and
+a bench that stops gives no figure. A figure from the first pass would have been the
+transistors', not the model's, and one fault must move a figure of the model, so the bench runs
+whole again (commit a9152fe).
